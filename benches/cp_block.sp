@@ -1,0 +1,102 @@
+Charge pump block testbench
+* ============================================================================
+* cp_block.sp: charge pump currents and preset time
+* ============================================================================
+
+* ---------------------------------------------------------------- supplies
+vdd   vdd   0 {vdd}
+vddo  vddo  0 {vdd}
+vddp  vddp  0 {vdd}
+vss   vss   0 0
+
+* ---------------------------------------------------------------- output levels
+.param lv0 = 0.5
+.param lv1 = {0.5 + (vdd - 1) / 4}
+.param lv2 = {0.5 + (vdd - 1) / 2}
+.param lv3 = {0.5 + 3 * (vdd - 1) / 4}
+.param lv4 = {vdd - 0.5}
+
+* ---------------------------------------------------------------- pulsed pump
+* The held source also sits on the internal c1 node, because a DC pump
+* current would otherwise drop 0.5 V across the ladder resistor.
+xdut  up upb dn dnb 0 vctrl vdd vss cp
+vout  vctrl   0 pwl(0 {lv0} 60n {lv0} 61n {lv1} 120n {lv1} 121n {lv2} 180n {lv2} 181n {lv3} 240n {lv3} 241n {lv4})
+vc1   xdut.c1 0 pwl(0 {lv0} 60n {lv0} 61n {lv1} 120n {lv1} 121n {lv2} 180n {lv2} 181n {lv3} 240n {lv3} 241n {lv4})
+
+vup   up   0 pulse(0 {vdd} 20n 100p 100p 20n 60n)
+vupb  upb  0 pulse({vdd} 0 20n 100p 100p 20n 60n)
+vdn   dn   0 pulse(0 {vdd} 40n 100p 100p 20n 60n)
+vdnb  dnb  0 pulse({vdd} 0 40n 100p 100p 20n 60n)
+
+* ---------------------------------------------------------------- idle pump
+* Leakage is read 45 ns after each level step, once the internal nodes of
+* the idle stacks have followed the output.
+xoff  0 vddo 0 vddo 0 vctrlo vddo vss cp
+voffo vctrlo  0 pwl(0 {lv0} 60n {lv0} 61n {lv1} 120n {lv1} 121n {lv2} 180n {lv2} 181n {lv3} 240n {lv3} 241n {lv4})
+voff1 xoff.c1 0 pwl(0 {lv0} 60n {lv0} 61n {lv1} 120n {lv1} 121n {lv2} 180n {lv2} 181n {lv3} 240n {lv3} 241n {lv4})
+
+* ---------------------------------------------------------------- preset from an empty filter
+xpre  0 vddp 0 vddp preset vctrlp vddp vss cp
+vpre  preset 0 pwl(0 0 2n 0 2.1n {vdd})
+.ic v(vctrlp)=0 v(xpre.c1)=0
+
+.control
+set num_threads=1
+save i(vc1) i(voff1) i(vddo) v(vdd) v(vctrlp) v(xpre.c1) v(preset)
+tran 50p 300n 0 0.5n
+
+* ---------------------------------------------------------------- currents per level
+* Each meas result is cleared first, because a failed meas would keep the
+* previous level's value.
+let iup = vector(5)
+let idn = vector(5)
+let ioff = vector(5)
+let k = 0
+while k lt 5
+  let t0 = k * 60n
+  let a = t0 + 45n
+  let b = t0 + 59n
+  unlet off_avg
+  meas tran off_avg avg i(voff1) from=$&a to=$&b > /dev/null
+  let a = t0 + 30n
+  let b = t0 + 39n
+  unlet up_avg
+  meas tran up_avg avg i(vc1) from=$&a to=$&b > /dev/null
+  let a = t0 + 50n
+  let b = t0 + 59n
+  unlet dn_avg
+  meas tran dn_avg avg i(vc1) from=$&a to=$&b > /dev/null
+  let iup[k] = up_avg * 1e6
+  let idn[k] = -dn_avg * 1e6
+  let ioff[k] = abs(off_avg) * 1e9
+  let k = k + 1
+end
+meas tran supply_avg avg i(vddo) from=130n to=139n > /dev/null
+
+let iup_min_ua = vecmin(iup)
+let iup_max_ua = vecmax(iup)
+let idn_min_ua = vecmin(idn)
+let idn_max_ua = vecmax(idn)
+let mismatch_pct = vecmax(abs(iup - idn) / ((iup + idn) / 2)) * 100
+let idle_out_na = vecmax(ioff)
+let idle_supply_ua = -supply_avg * 1e6
+
+* ---------------------------------------------------------------- preset time
+let target = v(vdd)[0] - 0.01
+let half = v(vdd)[0] / 2
+meas tran t_edge when v(preset)=$&half rise=1 > /dev/null
+meas tran t_c1 when v(xpre.c1)=$&target rise=1 > /dev/null
+meas tran t_out when v(vctrlp)=$&target rise=1 > /dev/null
+let preset_ns = (max(t_c1, t_out) - t_edge) * 1e9
+
+* ---------------------------------------------------------------- figures
+echo "iup_min_ua = $&iup_min_ua"
+echo "iup_max_ua = $&iup_max_ua"
+echo "idn_min_ua = $&idn_min_ua"
+echo "idn_max_ua = $&idn_max_ua"
+echo "mismatch_pct = $&mismatch_pct"
+echo "idle_out_na = $&idle_out_na"
+echo "idle_supply_ua = $&idle_supply_ua"
+echo "preset_ns = $&preset_ns"
+.endc
+.end

@@ -1,0 +1,82 @@
+# ============================================================================
+# figures.py: bench figures from edge times and waveforms
+# ============================================================================
+
+import numpy as np
+
+from .edges import Unmeasured, nanoseconds
+
+LOCK_BAND     = 0.02      # share of the final delay
+LEAST_TRAVEL  = 1e-3      # V, smallest vctrl travel for an overshoot
+
+
+# ---------------------------------------------------------------- worst of two directions
+# Each pick depends only on the values, never on their order.
+
+def farthest(values, target):
+    """Value farthest from target, the larger one on a tie."""
+    return max(values, key=lambda value: (round(abs(value - target), 9), value))
+
+
+def largest(values):
+    return max(values)
+
+
+# ---------------------------------------------------------------- relative delay
+
+def settle_time(time, delay, final, enable):
+    """Time from enable after which every sample stays within 2% of final."""
+    outside = np.abs(delay - final) > LOCK_BAND * abs(final)
+    if outside[-1]:
+        raise Unmeasured(f"still outside the {LOCK_BAND:.0%} band at {nanoseconds(time[-1])}")
+    late = np.flatnonzero(outside)
+    settled = late[-1] + 1 if late.size else 0
+    return time[settled] - enable
+
+
+def supply_shift(delay, locked):
+    return np.max(np.abs(delay - locked))
+
+
+# ---------------------------------------------------------------- loop
+
+def period_ratio(spacing, word, period):
+    """Selected-tap delay over the reference period, about 2 at a harmonic lock."""
+    return (9 + word / 256) * np.mean(spacing) / period
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean over [start, stop], trapezoidal."""
+    if start < time[0] or stop > time[-1]:
+        raise Unmeasured(f"waveform does not cover {nanoseconds(start)} to {nanoseconds(stop)}")
+    inner = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, values)
+    times = np.concatenate(([start], time[inner], [stop]))
+    samples = np.concatenate(([edges[0]], values[inner], [edges[1]]))
+    return np.trapezoid(samples, times) / (stop - start)
+
+
+def overshoot(time, signal, enable, final, stop):
+    """Largest excursion beyond final in the direction of travel, in percent."""
+    after = (time >= enable) & (time <= stop)
+    if not after.any():
+        raise Unmeasured(f"no sample from {nanoseconds(enable)} to {nanoseconds(stop)}")
+    trace = signal[after]
+    travel = final - trace[0]
+    if abs(travel) < LEAST_TRAVEL:
+        raise Unmeasured(f"travel of {abs(travel) * 1e3:.3f} mV is under "
+                         f"{LEAST_TRAVEL * 1e3:g} mV")
+    beyond = np.max((trace - final) * np.sign(travel))
+    return max(beyond, 0.0) / abs(travel) * 100
+
+
+# ---------------------------------------------------------------- linearity
+
+def linearity(levels):
+    """Return (lsb, dnl, monotonic) of a code's mean delays in code order."""
+    levels = np.asarray(levels, dtype=float)
+    steps = np.diff(levels)
+    lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
+    if lsb == 0:
+        raise Unmeasured("first and last codes give the same delay")
+    return lsb, steps / lsb - 1, bool(np.all(steps > 0))

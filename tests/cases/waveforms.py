@@ -1,0 +1,183 @@
+# ============================================================================
+# waveforms.py: generates the test inputs, synthetic bench raw files
+# ============================================================================
+# Each signal is piecewise linear, and every breakpoint is a sample, so the
+# crossings and window means that the tests expect are exact.
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from rawfile import write_raw
+
+VDD      = 1.8
+PERIOD   = 5e-9
+FIRST    = 0.5e-9        # first reference rising edge
+RAMP     = 50e-12
+ENABLE   = 100e-9
+LOCKED   = (600e-9, 700e-9)
+SUPPLY   = (700e-9, 740e-9)
+STOP     = 750e-9
+
+
+# ---------------------------------------------------------------- signals
+
+def logic(rise, fall, vdd=VDD, ramp=RAMP):
+    """Breakpoints of a logic signal that crosses vdd/2 at the given edges."""
+    edges = sorted([(time, 1) for time in rise] + [(time, 0) for time in fall])
+    level = 0.0 if not edges or edges[0][1] else vdd
+    times, values = [0.0], [level]
+    for time, rising in edges:
+        times += [time - ramp / 2, time + ramp / 2]
+        values += [level, vdd if rising else 0.0]
+        level = values[-1]
+    return np.array(times), np.array(values)
+
+
+def clock(stop, first=FIRST, period=PERIOD):
+    rise = np.arange(first, stop, period)
+    return rise, rise + period / 2
+
+
+def sample(signals, extra, stop):
+    """Evaluate breakpoint pairs on the union of their times."""
+    grid = np.unique(np.concatenate([times for times, _ in signals.values()] + [extra, [stop]]))
+    grid = grid[(grid >= 0) & (grid <= stop)]
+    return grid, {name: np.interp(grid, times, values) for name, (times, values) in signals.items()}
+
+
+def second_order(time, start, final, begin, zeta, natural):
+    """Step response from start to final that begins at begin."""
+    elapsed = np.maximum(time - begin, 0.0)
+    damped = natural * np.sqrt(1 - zeta ** 2)
+    response = 1 - np.exp(-zeta * natural * elapsed) / np.sqrt(1 - zeta ** 2) * np.sin(
+        damped * elapsed + np.arccos(zeta))
+    return start + (final - start) * response
+
+
+# ---------------------------------------------------------------- lock bench
+
+@dataclass
+class Direction:
+    delay: float = 150e-12          # locked relative delay
+    tau: float = 50e-9              # settling time constant after enable
+    start: float = 0.3              # delay before enable, share of the locked delay
+    dither: float = 1e-12           # peak to peak in the locked window
+    supply: tuple = (3e-12, -2e-12) # shift in each half of the supply window
+
+
+def relative_delay(reference, direction):
+    delay = np.full(len(reference), direction.delay * direction.start)
+    after = reference >= ENABLE
+    delay[after] = direction.delay + (direction.start - 1) * direction.delay * np.exp(
+        -(reference[after] - ENABLE) / direction.tau)
+
+    # Cut the approach to the exact final value 50 ns before the locked window, so the
+    # window mean is exact. The step left there is under 0.2% for tau up to 70 ns.
+    delay[reference >= LOCKED[0] - 50e-9] = direction.delay
+
+    locked = (reference >= LOCKED[0]) & (reference < LOCKED[1])
+    sign = np.where(np.arange(len(reference)) % 2, 0.5, -0.5)
+    delay[locked] += sign[locked] * direction.dither
+    middle = (SUPPLY[0] + SUPPLY[1]) / 2
+    delay[(reference >= SUPPLY[0]) & (reference < middle)] += direction.supply[0]
+    delay[(reference >= middle) & (reference < SUPPLY[1])] += direction.supply[1]
+    return delay
+
+
+def lock_bench(path, rise=Direction(), fall=Direction(), tap_delay=PERIOD / 9.5, zeta=0.5,
+               drop=(), glitch=(), swap_lanes=False, binary=True):
+    """Write a lock bench raw file.
+
+    drop removes the IP lane pulse that starts at each given reference rising
+    edge. glitch adds a 200 ps IP lane pulse at each given time.
+    """
+    ref_rise, ref_fall = clock(STOP)
+    ip_rise = ref_rise + relative_delay(ref_rise, rise)
+    ip_fall = ref_fall + relative_delay(ref_fall, fall)
+    for time in drop:
+        kept = np.abs(ref_rise - time) > PERIOD / 4
+        ip_rise, ip_fall = ip_rise[kept], ip_fall[kept]
+    ip_rise = np.concatenate([ip_rise, glitch])
+    ip_fall = np.concatenate([ip_fall, np.add(glitch, 200e-12)])
+
+    tap_rise = ref_rise + 9 * tap_delay
+    signals = {
+        "v(dout_ip)": logic(ip_rise, ip_fall),
+        "v(dout_ref)": logic(ref_rise, ref_fall),
+        "tap9": logic(tap_rise, tap_rise + PERIOD / 2),
+        "tap10": logic(tap_rise + tap_delay, tap_rise + tap_delay + PERIOD / 2),
+        "v(vdd_ip)": supply_wave(),
+        "i(i_ip)": supply_current(ref_rise),
+    }
+    if swap_lanes:
+        signals["v(dout_ip)"], signals["v(dout_ref)"] = signals["v(dout_ref)"], signals["v(dout_ip)"]
+
+    fine = np.arange(0.0, STOP, 0.25e-9)
+    time, vectors = sample(signals, fine, STOP)
+    vectors["v(vctrl)"] = second_order(time, VDD, 0.9, ENABLE, zeta, 2 * np.pi / 100e-9)
+    return write_raw(path, time, vectors, binary=binary)
+
+
+def supply_wave(nominal=VDD, step=25e-3, edge=200e-12):
+    """Nominal supply with a 50 MHz square wave in the supply window."""
+    changes = np.arange(SUPPLY[0], SUPPLY[1] + 1e-12, 10e-9)
+    targets = [nominal + step * (1 if number % 2 == 0 else -1) for number in range(len(changes) - 1)]
+    targets.append(nominal)
+    times, values = [0.0], [nominal]
+    for change, target in zip(changes, targets):
+        times += [change, change + edge]
+        values += [values[-1], target]
+    return np.array(times), np.array(values)
+
+
+def supply_current(reference, base=1e-3, peak=1e-3):
+    """Base current plus a 150 ps-wide trapezoid after each reference rising edge.
+
+    The mean over whole periods is base + peak * 150 ps / 5 ns = 1.03 mA.
+    """
+    times, values = [0.0], [base]
+    for edge in reference:
+        times += [edge, edge + 50e-12, edge + 150e-12, edge + 200e-12]
+        values += [base, base + peak, base + peak, base]
+    return np.array(times), np.array(values)
+
+
+# ---------------------------------------------------------------- start-up bench
+
+def startup_bench(path, tap_delay, supply=VDD):
+    ref_rise, _ = clock(STOP)
+    tap_rise = ref_rise + 9 * tap_delay
+    signals = {
+        "tap9": logic(tap_rise, tap_rise + PERIOD / 2),
+        "tap10": logic(tap_rise + tap_delay, tap_rise + tap_delay + PERIOD / 2),
+        "v(vdd_ip)": (np.array([0.0, 1e-9]), np.array([supply, VDD])),
+    }
+    time, vectors = sample(signals, np.array([]), STOP)
+    return write_raw(path, time, vectors)
+
+
+# ---------------------------------------------------------------- linearity bench
+
+def linearity_bench(path, rise_levels, fall_levels, start=100e-9, hold=20e-9, drop=()):
+    """Write a code sweep: code k holds from start + k * hold with the given delays."""
+    stop = start + len(rise_levels) * hold + 10e-9
+    ref_rise, ref_fall = clock(stop)
+
+    def delay(reference, levels):
+        code = np.clip(np.floor((reference - start) / hold).astype(int), 0, len(levels) - 1)
+        return np.asarray(levels)[code]
+
+    ip_rise = ref_rise + delay(ref_rise, rise_levels)
+    ip_fall = ref_fall + delay(ref_fall, fall_levels)
+    for time in drop:
+        kept = np.abs(ref_rise - time) > PERIOD / 4
+        ip_rise, ip_fall = ip_rise[kept], ip_fall[kept]
+
+    signals = {
+        "v(dout_ip)": logic(ip_rise, ip_fall),
+        "v(dout_ref)": logic(ref_rise, ref_fall),
+        "v(vdd_ip)": (np.array([0.0]), np.array([VDD])),
+    }
+    time, vectors = sample(signals, np.array([]), stop)
+    return write_raw(path, time, vectors)

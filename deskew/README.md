@@ -1,0 +1,59 @@
+# Measurement Package
+
+## 1 Design
+
+The deskew package reads the ngspice raw files written by the whole-circuit benches and prints their figures. A bench deck makes each vector with `let` and saves it with `write`, in binary or ascii. The reader accepts one real transient plot and refuses a missing, truncated or garbled file, a complex or non-transient plot and an absent vector with a RawError that names the file and the fault. Nothing is padded or guessed.
+
+Edges are the crossings of half the nominal supply, linearly interpolated between samples. The nominal supply is the first sample of vdd_ip unless `--vnom` is given. Rising and falling edges are measured apart in every figure, because an average of the two can hide errors of opposite sign. Each figure is printed for both directions with the suffixes `_rise` and `_fall`, and the worse of the two is printed under the plain name.
+
+Each IP lane edge is paired with the one reference lane edge of the same direction that lies within a quarter of the reference period (1.25 ns at 5 ns). A relative delay of either sign is therefore accepted up to half the 2.5 ns spacing of the data edges. A window of edges is measured only when every edge in it, and within that reach before it, has exactly one partner and the IP edges stay one period apart within a quarter period. A lost, extra or ambiguous edge therefore removes the figures that use its window and leaves the others.
+
+## 2 Vectors
+
+The benches write the vectors listed below. ngspice may store a voltage or current vector as v(name) or i(name), and the reader finds it under the plain name.
+
+| Vector | Signal |
+|---|---|
+| dout_ip | IP lane output |
+| dout_ref | second lane output, at code 0 |
+| tap9, tap10 | VCDL taps P9 and P10 |
+| vctrl | loop-filter voltage on C2 |
+| vdd_ip | IP supply voltage |
+| i_ip | current drawn from the IP supply, positive when drawn |
+
+## 3 Commands
+
+Each command is run from the project root as `python3 -m deskew.NAME RAW [options]`. The benches and their options are listed below, with the defaults in parentheses.
+
+| Command | Options | Vectors read |
+|---|---|---|
+| deskew.lock | `--word` (required), `--code` (15), `--en-ns` (100), `--locked-ns` (600 700), `--psr-ns` (700 740), `--period-ns` (5), `--target-step-ps` (10) | all |
+| deskew.startup | `--word` (required), `--locked-ns` (600 700), `--period-ns` (5) | tap9, tap10, vdd_ip |
+| deskew.linearity | `--start-ns`, `--hold-ns`, `--settle-ns` (all required), `--codes` (16), `--period-ns` (5) | dout_ip, dout_ref, vdd_ip |
+
+## 4 Figures
+
+The figures are defined below. The relative delay is the IP edge time less the paired reference edge time, and the locked value of a direction is its mean over the locked window.
+
+| Figure | Definition | Worse direction |
+|---|---|---|
+| step_ps | locked relative delay over the code | farther from the target step, the larger on a tie |
+| dither_ps | peak-to-peak relative delay over the locked window | larger |
+| psr_ps | largest deviation from the locked value over the supply window | larger |
+| lock_ns | time from enable to the first edge after which every edge stays within 2% of the locked value, up to the end of the locked window | later |
+| period_ratio | (9 + word/256) times the mean tap 9 to tap 10 rising-edge spacing over the locked window, divided by the period | rising edges only |
+| overshoot_pct | largest excursion of vctrl beyond its locked-window mean, in the direction of travel from its first sample at enable, as a percentage of the travel | none |
+| power_mw | time-weighted mean of vdd_ip times i_ip over the locked window | none |
+| dnl_lsb | largest absolute DNL over the 15 code steps | larger |
+| monotonic | 1 when every code step is positive, else 0 | smaller |
+| lsb_ps_rise, lsb_ps_fall | (D_15 - D_0)/15, where D_k is the mean relative delay at code k | reported apart |
+
+The period ratio is read on rising edges only, because the phase detector compares rising edges. A harmonic lock also aligns the feedback edge with the reference, and it reads about 2 here. The linearity sweep applies code k from the start time plus k hold times, and D_k is taken from the IP edges that fall after the settling time and before the next code. The DNL of step k is (D_k - D_k-1)/LSB - 1.
+
+## 5 Missing Figures and Errors
+
+A figure that cannot be measured is not printed. A line `# name: reason` takes its place, and the command still exits with status 0, so the missing figure fails its row. The lock time is missing when the delay is still outside the 2% band at the end of the locked window, and the overshoot is missing when vctrl travels less than 1 mV. A raw file that cannot be read stops the command with exit status 2 and a message on standard error.
+
+## 6 Tests
+
+The tests run with `python3 -m pytest -q tests` in about two seconds. Their inputs are generated at test time into a temporary folder by tests/cases/waveforms.py and by an ngspice run of tests/cases/two_pulses.sp, and no raw file is committed. Each figure is checked against a signal of known answer, with rise and fall values tried in both orders and with the lanes swapped, and every broken-file case must fail.
