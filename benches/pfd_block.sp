@@ -31,18 +31,18 @@ save v(vdd) v(rref) v(up) v(upb) v(dn) v(preset)
 * One cycle is read at 36 ns, three cycles after the release. The UP pulse
 * is read on UPB, the signal that gates the UP current, because UP itself
 * only drives the dummy switch and sees a different load.
-let leads = vector(5)
-let leads[0] = 0
-let leads[1] = 100e-12
-let leads[2] = -100e-12
-let leads[3] = 10e-12
-let leads[4] = -10e-12
+let skews = vector(5)
+let skews[0] = 0
+let skews[1] = 100e-12
+let skews[2] = -100e-12
+let skews[3] = 10e-12
+let skews[4] = -10e-12
 let width_up = vector(5)
 let width_dn = vector(5)
 let overlap = vector(5)
 let k = 0
 while k lt 5
-  let value = leads[k]
+  let value = skews[k]
   alterparam skew = $&value
   reset
   tran 2p 40n 0 5p
@@ -71,7 +71,7 @@ let net_ref_10 = width_up[4] - width_dn[4] + offset_ps
 let gain_ok_10ps = (abs(net_fb_10 - 10) le 3) * (abs(net_ref_10 - 10) le 3)
 
 * ---------------------------------------------------------------- release
-* FB leads by 1 ns, as at start-up when VCTRL is preset to VDD.
+* FB skews by 1 ns, as at start-up when VCTRL is preset to VDD.
 alterparam skew = 1n
 reset
 tran 2p 40n 0 5p
