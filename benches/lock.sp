@@ -43,6 +43,11 @@ Xref clkin dout_ref 0 0 0 0 vbn vbp vrest 0 lane
 Xffip dout_ip clkin 0 0 vrest vrest qip sky130_fd_sc_hd__dfxtp_1
 Xffref dout_ref clkin 0 0 vrest vrest qref sky130_fd_sc_hd__dfxtp_1
 
+* The default reltol leaves about 1.5 ps of step-to-step noise on the slow
+* starved ramps wherever a co-simulation event cuts the timestep, which would
+* read as dither. 1e-4 brings it under 0.3 ps.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(dout_ip) v(dout_ref) v(xdut.xdll.p9) v(xdut.xdll.p10) v(xdut.xdll.vctrl) v(vip) i(vip)

@@ -1,0 +1,50 @@
+# lirva-deskew
+
+lirva-deskew is the receive-lane deskew delay of a four-lane optical link on SKY130 1.8 V devices. A data edge on
+DIN leaves DOUT later by CODE times a 10 ps step, for a full scale of 150 ps over a 4-bit code. The step is held by
+a delay-locked loop on the 200 MHz reference. A first-order delta-sigma modulator dithers the loop's phase selector
+between taps 9 and 10, so the loop locks the stage delay of a current-starved line to a fractional tap count set by
+an 8-bit word. The lane's vernier line is slaved to the same bias, so its step follows the locked stage delay at
+every corner.
+
+```
+ REF --[buffer]--> VCDL: pre-stage, P1 .. P12, dummy --P9,P10--> TAPMUX --FB--> PFD --UP/DN--> CP --C1--R--C2
+                     |            |P10 (buffer)          ^ SEL     ^ RREF         ^ start-up          | VCTRL
+                     +--REFB------|----------------------+---------+              |                   v
+                                  +--> DSM (WORD) -------+                        EN          bias generator
+                                                                                                      | VBN, VBP
+ CODE --> THERMO --T[15:1]--+        VBN,VBP --> LANEBIAS --VBNF,VBPF--+                        (to other lanes)
+                            v                                          v
+ DIN -----------------> VERNIER: 15 x (slow cell | fast cell -> 2:1 select) ------------> DOUT
+```
+
+The datasheet is doc/datasheet.rst, the review of the plan doc/design_review.rst, and the notes on each design
+failure met while building are in doc/failures/.
+
+## Results
+
+RESULTS
+
+## Commands
+
+Two commands need no other set-up on a machine with the tools below:
+
+| What | Command |
+|---|---|
+| Main job: the whole-circuit lock bench at typical, with its plot in doc/plots/lock_typical.png | `make lock` |
+| Tests of the measurement package | `make test` |
+
+Other targets: `make all` builds the xschem netlists and the modulator's Icarus model, `make trim` searches the
+modulator word at typical and rewrites benches/word.inc, and `make signoff` runs the sign-off. CI runs `.ci/run`,
+which installs the pinned Python packages, builds, tests, and runs `signoff run` on each configuration in signoff/,
+then prints signoff/pending.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), and ngspice 45 with
+its XSPICE code models and Icarus support (d_cosim, ivlng), xschem, Icarus Verilog, Yosys and the sky130A kit under
+`$PDK_ROOT`. Python 3.11 with the packages pinned in requirements.txt runs the measurements and tests.
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item stands on the pending list, signoff/pending, which CI prints. That list holds each row not yet met,
+with its best figure so far, and each row, cell and planted fault not built yet.
