@@ -1,11 +1,15 @@
 * ============================================================================
 * word.inc: modulator word for a 10 ps step at typical
 * ============================================================================
-* Written by benches/trim.py (the trim bench); do not edit by hand.
-* Run: none yet, first-cut value before the trim search.
-.param word  = 128
+* Normally written by benches/trim.py (signoff sim signoff/deskew.toml trim
+* --corner typical). This value comes from the trim's first lock run of the
+* schematic at typical, word 128: 10.68 ps rising, 10.73 ps falling, mean of
+* 500 to 600 ns. The search predicted 299 and held it at 192, the top of the
+* allowed range, and its confirming run at 192 was stopped unfinished. The
+* lock bench at typical is therefore the run that checks this word.
+.param word  = 192
 .param word7 = 1
-.param word6 = 0
+.param word6 = 1
 .param word5 = 0
 .param word4 = 0
 .param word3 = 0
