@@ -23,7 +23,40 @@ failure met while building are in doc/failures/.
 
 ## Results
 
-RESULTS
+All figures below come from ngspice on the schematic netlists (xschem leaves, hand-written levels, kit
+standard cells, the modulator's RTL co-simulated in Icarus). No layout is drawn yet, and the real-number model is
+not built yet. Each figure names its bench; a bench runs with `signoff sim signoff/deskew.toml BENCH --corner C`,
+and the whole-circuit rows ran inside `signoff run signoff/deskew.toml` in CI.
+
+The rows of the specification, from the CI run of this commit with WORD = 192, are listed below.
+
+WHOLE
+
+The block benches, each run on its own at the three corners, gave the figures below.
+
+| Bench | Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| vcdl_block | t_D at VCTRL = VDD - 0.5 V (ps); at most 470 at slow_cold | 220.9 | 333.1 | 173.5 |
+| vcdl_block | one stage at VCTRL = 0.5 V (ps); at least 600 at fast_hot | no edge in 190 ns | no edge in 190 ns | 43,881 |
+| vernier_block | step, rising / falling edges (ps), at t_D near 550 ps | 9.85 / 9.76 | 9.87 / 9.71 | 9.34 / 9.46 |
+| vernier_block | step over t_D, rising / falling (per mille) | 17.93 / 17.77 | 18.49 / 18.18 | 16.97 / 17.17 |
+| vernier_block | lane energy per edge with crowbar (fJ); lane power at 200 MHz (mW) | 1147; 0.46 | 880; 0.35 | 1631; 0.65 |
+| cp_block | pump UP / DN over the lock window (uA); worst mismatch (%) | 97.0 / 97.7; 0.95 | 70.4 / 71.3; 1.30 | 128.6 / 130.1; 2.15 |
+| cp_block | preset of C1 and C2 from 0 V (ns) | 32.0 | 50.5 | 23.4 |
+| pfd_block | reset pulse (ps); in-phase offset (ps) | 344; -1.5 | 542; -4.7 | 252; +6.3 |
+| pfd_block | release after the RREF edge (ps); first pulse is DN | 278; yes | 399; yes | 219; yes |
+| dsm_cosim | share of tap 10 at WORD 128; clock to SEL (ns), window at least 1.94 | 0.5; 1.19 | 0.5; 1.28 | 0.5; 1.16 |
+| thermo_block | wrong outputs over all 16 codes | 0 | 0 | 0 |
+| lanebias_block | lane filter time constant, VBN / VBP side (ns) | 20.1 / 20.1 | 24.5 / 24.4 | 16.0 / 16.2 |
+
+The vernier_block figures come from a run made before C_X was cut from 37 to 35 units and before the VCDL got its
+pre-stage, and the thermo_block and lanebias_block figures from their first runs; the other block figures are from
+this commit's netlists.
+
+The plots are doc/plots/lock_typical.png (`make lock`) and doc/plots/vcdl_td.png (the loaded VCDL's stage delay
+against VCTRL at the three corners, from vcdl_block).
+
+RUNTIME
 
 ## Commands
 

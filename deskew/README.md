@@ -23,12 +23,13 @@ The benches write the vectors listed below. ngspice may store a voltage or curre
 
 ## 3 Commands
 
-Each command is run from the project root as `python3 -m deskew.NAME RAW [options]`. The benches and their options are listed below, with the defaults in parentheses.
+Each command is run from the project root as `python3 -m deskew.NAME RAW [options]`. The benches and their options are listed below, with the defaults in parentheses. `--word-file` reads the word from a bench include's `.param word = N` line (benches/word.inc), so a bench and its measurement share one value.
 
 | Command | Options | Vectors read |
 |---|---|---|
-| deskew.lock | `--word` (required), `--code` (15), `--en-ns` (100), `--locked-ns` (600 700), `--psr-ns` (700 740), `--period-ns` (5), `--target-step-ps` (10) | all |
-| deskew.startup | `--word` (required), `--locked-ns` (600 700), `--period-ns` (5) | tap9, tap10, vdd_ip |
+| deskew.lock | `--word` or `--word-file` (one required), `--code` (15), `--en-ns` (100), `--locked-ns` (600 700), `--psr-ns` (700 740), `--period-ns` (5), `--target-step-ps` (10) | all |
+| deskew.startup | `--word` or `--word-file` (one required), `--locked-ns` (600 700), `--period-ns` (5) | tap9, tap10, vdd_ip |
+| deskew.plot | `--word` or `--word-file`, `-o PNG` (required), `--locked-ns` (600 700), `--period-ns` (5) | dout_ip, dout_ref, vctrl, vdd_ip |
 | deskew.linearity | `--start-ns`, `--hold-ns`, `--settle-ns` (all required), `--codes` (16), `--period-ns` (5) | dout_ip, dout_ref, vdd_ip |
 
 ## 4 Figures
