@@ -69,7 +69,191 @@ and is held at every corner. The value in use is in benches/word.inc, with the r
 4. Characteristics
 ==================
 
-CHARACTERISTICS
+All figures are from ngspice on the schematic netlists at the three corners of the specification (typical: tt,
+1.80 V, 27 C; slow_cold: ss, 1.62 V, -40 C; fast_hot: ff, 1.98 V, 85 C). No layout is drawn yet and the
+real-number model is not built yet, so no figure comes from an extracted layout or from the model.
+
+4.1 Whole circuit
+-----------------
+
+The rows of the specification, from ``signoff run signoff/deskew.toml`` with WORD = 192, are listed below.
+Linearity ran 8 fixed-seed mismatch samples at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Status
+   * - function_typical
+     - mean step at typical (ps)
+     - 9.5 to 10.5, typical only
+     - 9.904
+     -  
+     -  
+     - met
+   * - function_corners
+     - period ratio from the tap spacing
+     - 0.98 to 1.02
+     - 1.0013
+     - 1.0219
+     - 0.9938
+     - open
+   * - lock
+     - lock time from EN (ns)
+     - at most 500
+     - 378.9
+     - 462.2
+     - 255.7
+     - met
+   * - step
+     - mean step, worse edge (ps)
+     - 9.5 to 10.5
+     - 9.904
+     - 10.186
+     - 9.338
+     - open
+   * - supply
+     - shift under the 50 mV square wave (ps)
+     - at most 6
+     - 3.095
+     - 8.397
+     - 1.879
+     - open
+   * - dither
+     - full-code peak to peak after lock (ps)
+     - at most 2
+     - 0.360
+     - 2.215
+     - 0.225
+     - open
+   * - power
+     - IP supply, locked (mW)
+     - at most 3, typical only
+     - 2.227
+     -  
+     -  
+     - met
+   * - stability
+     - VCTRL overshoot on C2 (%)
+     - at most 10
+     - 7.66
+     - 2.71
+     - 11.50
+     - open
+   * - startup
+     - period ratio from an empty filter
+     - 0.98 to 1.02
+     - 1.0008
+     - 1.0157
+     - 0.9931
+     - met
+   * - linearity
+     - largest DNL, 8 fixed-seed samples (LSB)
+     - at most 0.5
+     - 0.61 to 1.27
+     -  
+     -  
+     - open
+   * - agreement
+     - model against transistors (ps)
+     - at most 1
+     - not built
+     -  
+     -  
+     - open
+   * - logic rows
+     - modulator bench, setup, hold, route
+     -  
+     - not built
+     -  
+     -  
+     - open
+
+Sample 3 of the linearity run is not monotonic. Rising and falling edges are measured apart and the worse is
+reported, so at typical the step reads 9.94 ps on rising and 9.90 ps on falling edges.
+
+4.2 Blocks
+----------
+
+The block benches (``signoff sim signoff/deskew.toml BENCH --corner C``) gave the figures below. The vernier_block
+figures come from a run made before C_X was cut from 37 to 35 units and before the VCDL got its pre-stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - vcdl_block
+     - t_D at VCTRL = VDD - 0.5 V (ps), at most 470 at slow_cold
+     - 220.9
+     - 333.1
+     - 173.5
+   * - vcdl_block
+     - one stage at VCTRL = 0.5 V (ps), at least 600 at fast_hot
+     - no edge in 190 ns
+     - no edge in 190 ns
+     - 43,881
+   * - vernier_block
+     - step, rising / falling (ps), t_D near 550 ps
+     - 9.85 / 9.76
+     - 9.87 / 9.71
+     - 9.34 / 9.46
+   * - vernier_block
+     - step over t_D, rising / falling (per mille)
+     - 17.93 / 17.77
+     - 18.49 / 18.18
+     - 16.97 / 17.17
+   * - vernier_block
+     - lane energy per edge (fJ), lane power at 200 MHz (mW)
+     - 1147, 0.46
+     - 880, 0.35
+     - 1631, 0.65
+   * - cp_block
+     - UP / DN current (uA), worst mismatch (%)
+     - 97.0 / 97.7, 0.95
+     - 70.4 / 71.3, 1.30
+     - 128.6 / 130.1, 2.15
+   * - cp_block
+     - preset of C1 and C2 from 0 V (ns)
+     - 32.0
+     - 50.5
+     - 23.4
+   * - pfd_block
+     - reset pulse (ps), in-phase offset (ps)
+     - 344, -1.5
+     - 542, -4.7
+     - 252, +6.3
+   * - pfd_block
+     - release after the RREF edge (ps)
+     - 278
+     - 399
+     - 219
+   * - dsm_cosim
+     - clock to SEL (ns), window at least 1.94
+     - 1.19
+     - 1.28
+     - 1.16
+   * - thermo_block
+     - wrong outputs over all 16 codes
+     - 0
+     - 0
+     - 0
+   * - lanebias_block
+     - filter time constant, VBN / VBP side (ns)
+     - 20.1 / 20.1
+     - 24.5 / 24.4
+     - 16.0 / 16.2
+
+Figure doc/plots/vcdl_td.png shows the loaded VCDL's stage delay against VCTRL, and doc/plots/lock_typical.png the
+loop voltage and the relative delay of both edge directions through a lock at typical.
 
 5. Changes from the Reference Design
 ====================================
@@ -118,4 +302,18 @@ The lock bench runs with reltol = 1e-4. With the default tolerance the co-simula
 7. Verification Status
 ======================
 
-STATUS
+The rows not met and the parts not built are listed, each with its best figure and cause, in signoff/pending,
+which CI prints after ``signoff run``. In short:
+
+- period_ratio reads 1.022 at slow_cold, where the DLL alone gives 1.016, so the slow corner's detector and pump
+  offset (about 110 ps) uses the whole 2% margin. At word 128 the whole circuit read 1.049 at typical, against
+  1.0013 at word 192, and this is not understood yet.
+- The step reads 9.90, 10.19 and 9.34 ps at typical, slow_cold and fast_hot. The spread (8.6%) would fit inside
+  the specification's 10% window if it were centred, which word 144 is predicted to do, so the trim target is to
+  be changed from 10 ps at typical to the middle of the corner spread.
+- Overshoot reaches 11.5% at fast_hot, where the pump current and the VCDL gain are both highest.
+- The supply shift and the dither exceed their limits at slow_cold.
+- Step mismatch is about three times its budget (sigma near 3 ps), so DNL exceeds 0.5 LSB.
+- The model, the modulator's bench and flow, the vernier layout and the planted faults are not built yet.
+
+The failures met while building, with their causes and fixes, are in doc/failures/.

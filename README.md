@@ -30,7 +30,23 @@ and the whole-circuit rows ran inside `signoff run signoff/deskew.toml` in CI.
 
 The rows of the specification, from the CI run of this commit with WORD = 192, are listed below.
 
-WHOLE
+| Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| function_typical | mean step at typical (ps) | 9.5 to 10.5, typical only | 9.904 |  |  | met |
+| function_corners | period ratio from the tap spacing | 0.98 to 1.02 | 1.0013 | 1.0219 | 0.9938 | open |
+| lock | lock time from EN (ns) | at most 500 | 378.9 | 462.2 | 255.7 | met |
+| step | mean step, worse edge (ps) | 9.5 to 10.5 | 9.904 | 10.186 | 9.338 | open |
+| supply | shift under the 50 mV square wave (ps) | at most 6 | 3.095 | 8.397 | 1.879 | open |
+| dither | full-code peak to peak after lock (ps) | at most 2 | 0.360 | 2.215 | 0.225 | open |
+| power | IP supply, locked (mW) | at most 3, typical only | 2.227 |  |  | met |
+| stability | VCTRL overshoot on C2 (%) | at most 10 | 7.66 | 2.71 | 11.50 | open |
+| startup | period ratio from an empty filter | 0.98 to 1.02 | 1.0008 | 1.0157 | 0.9931 | met |
+| linearity | largest DNL, 8 fixed-seed samples (LSB) | at most 0.5 | 0.61 to 1.27 |  |  | open |
+| agreement | model against transistors (ps) | at most 1 | not built |  |  | open |
+| logic rows | modulator bench, setup, hold, route |  | not built |  |  | open |
+
+Sample 3 of the linearity run is not monotonic. Rising and falling edges are measured apart and the worse is
+reported, so at typical the step reads 9.94 ps on rising and 9.90 ps on falling edges.
 
 The block benches, each run on its own at the three corners, gave the figures below.
 
@@ -56,7 +72,10 @@ this commit's netlists.
 The plots are doc/plots/lock_typical.png (`make lock`) and doc/plots/vcdl_td.png (the loaded VCDL's stage delay
 against VCTRL at the three corners, from vcdl_block).
 
-RUNTIME
+One whole-circuit lock run took 29 minutes at the default tolerance, alone on the machine, against a budget of 12
+CPU minutes. With the reltol of 1e-4 that the dither figure needs, each corner took about one hour to 75 minutes
+with eight runs sharing the 8-core machine (doc/failures/14-run-time.rst). The whole `.ci/run` took 76 minutes on this
+8-core machine, of which the spec check took 4569 s; a 2-core machine would need about three times as long.
 
 ## Commands
 
