@@ -28,7 +28,8 @@ standard cells, the modulator's RTL co-simulated in Icarus). No layout is drawn 
 not built yet. Each figure names its bench; a bench runs with `signoff sim signoff/deskew.toml BENCH --corner C`,
 and the whole-circuit rows ran inside `signoff run signoff/deskew.toml` in CI.
 
-The rows of the specification, from the CI run of this commit with WORD = 192, are listed below.
+The rows of the specification, from a clean-clone run of `.ci/run` on these circuits and benches with WORD = 192,
+are listed below.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
