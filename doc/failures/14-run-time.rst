@@ -1,7 +1,7 @@
 Whole-circuit run time over its budget
 =======================================
 
-The plan allowed 12 CPU minutes for one whole-circuit lock run at typical (about 1,300 devices, 740 ns). The
+The budget allowed 12 CPU minutes for one whole-circuit lock run at typical (about 1,300 devices, 740 ns). The
 circuit holds about 1,800 MOS devices with both lanes, the DLL and the kit cells, and the lock bench took 29
 minutes at the default tolerance (first lock run, alone on the machine) and about 60 to 80 minutes with reltol =
 1e-4 at each corner, with eight runs sharing the machine.
