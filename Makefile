@@ -11,27 +11,51 @@ CONFIG    := signoff/deskew.toml
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl deps test lock trim signoff pending clean
+.PHONY: all netlist layout rtl deps test lock trim crossed signoff cputime pending clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # ---------------------------------------------------------------- leaf netlists
 # xschem wants a writable .xschem folder in HOME; an empty CI HOME has none.
+# A parent netlist carries copies of its child cells, so every netlist is
+# remade when any schematic or symbol changes.
+SOURCES   := $(wildcard xschem/*.sch xschem/*.sym)
+
 netlist: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch $(SOURCES)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subckt for $*"; cat $@.log; exit 1; }
 
+# ---------------------------------------------------------------- vernier layout
+# The LVS netlist leaves out the estimated wire loads (lvs_ignore), which the
+# simulation netlists keep.
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vernier.mag build/lvs/vernier.spice
+
+build/layout/vernier.mag: layout/vernier.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/vernier.log 2>&1
+	@grep '^\(size\|m1 shorts\|drc\):' build/layout/vernier.log
+
+build/lvs/vernier.spice: xschem/vernier.sch $(SOURCES)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
+	  -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1
+	@grep -q '^\.subckt vernier\b' $@ || { echo "xschem wrote no subckt for vernier"; cat $@.log; exit 1; }
+
 # ---------------------------------------------------------------- modulator
 rtl: build/rtl/dsm.vvp
 
-build/rtl/dsm.vvp: rtl/dsm.sv
+# The co-simulated model is the RTL under a power-up wrapper (benches/dsm_powerup.sv).
+build/rtl/dsm.vvp: rtl/dsm.sv benches/dsm_powerup.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s dsm_powerup -o $@ $^
 
 # ---------------------------------------------------------------- tests
 deps:
@@ -48,11 +72,43 @@ lock: all deps
 	signoff sim $(CONFIG) lock --corner typical
 	$(PYTHON) -m deskew.plot $(LOCKRUN)/lock.raw --word-file benches/word.inc -o doc/plots/lock_typical.png
 
-trim: all deps
-	signoff sim $(CONFIG) trim --corner typical
+# ---------------------------------------------------------------- word trim
+# The search rewrites benches/word.inc, so it runs from a configuration outside
+# signoff/, which CI never runs. It includes the sign-off configuration whole.
+TRIMCONFIG := build/bench/trim.toml
 
+trim: deps rtl
+	$(MAKE) --always-make netlist
+	@mkdir -p $(dir $(TRIMCONFIG))
+	@printf '%s\n' \
+	  'include = "$(CONFIG)"' \
+	  '[[bench]]' \
+	  'name       = "word_trim"' \
+	  'command    = "$(PYTHON) benches/trim.py"' \
+	  'cell       = ["vcdl", "tapmux", "pfd", "cp", "vernier", "thermo", "lanebias",' \
+	  '              "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]' \
+	  'no_corners = "the word is set once at typical and held at every corner"' \
+	  'minutes    = 150' >$(TRIMCONFIG)
+	signoff sim $(TRIMCONFIG) word_trim --corner typical
+
+# ---------------------------------------------------------------- crossed corners
+# Each block bench once at the crossings of the specification's ranges, outside
+# CI. doc/crossed_corners.rst holds the figures of its spec/values.csv.
+CROSSED := ss_hot,ff_cold_low,ss_cold_rc_low,ff_hot_rc_high
+BLOCKS  := vcdl_block vernier_block pfd_block cp_block cpbuf_stability tapmux_block dsm_cosim thermo_block lanebias_block
+
+crossed: all
+	signoff sim benches/crossed.toml $(BLOCKS) --corner $(CROSSED) -j 4
+
+# ---------------------------------------------------------------- sign-off
 signoff: all
 	signoff run $(CONFIG)
+
+# CPU minutes of the last signoff run of every configuration in signoff/.
+RUNS := $(addprefix build/signoff/,$(basename $(notdir $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml)))))
+
+cputime:
+	$(PYTHON) -m deskew.cputime sum $(RUNS) $(if $(CPU_LIMIT),--limit $(CPU_LIMIT))
 
 pending:
 	@cat signoff/pending

@@ -35,6 +35,17 @@ xoff  0 vddo 0 vddo 0 vctrlo vddo vss cp
 voffo vctrlo  0 pwl(0 {lv0} 60n {lv0} 61n {lv1} 120n {lv1} 121n {lv2} 180n {lv2} 181n {lv3} 240n {lv3} 241n {lv4})
 voff1 xoff.c1 0 pwl(0 {lv0} 60n {lv0} 61n {lv1} 120n {lv1} 121n {lv2} 180n {lv2} 181n {lv3} 240n {lv3} 241n {lv4})
 
+* ---------------------------------------------------------------- pulses as at lock
+* UP and DN for 400 ps together every 5 ns, as the PFD's reset pulse at lock.
+* Any net charge is a static phase offset of the loop.
+xlock ulk ulkb dlk dlkb 0 vctrll vdd vss cp
+vlko  vctrll    0 pwl(0 {lv0} 60n {lv0} 61n {lv1} 120n {lv1} 121n {lv2} 180n {lv2} 181n {lv3} 240n {lv3} 241n {lv4})
+vlk1  xlock.c1  0 pwl(0 {lv0} 60n {lv0} 61n {lv1} 120n {lv1} 121n {lv2} 180n {lv2} 181n {lv3} 240n {lv3} 241n {lv4})
+vulk  ulk  0 pulse(0 {vdd} 2n 50p 50p 400p 5n)
+vulkb ulkb 0 pulse({vdd} 0 2n 50p 50p 400p 5n)
+vdlk  dlk  0 pulse(0 {vdd} 2n 50p 50p 400p 5n)
+vdlkb dlkb 0 pulse({vdd} 0 2n 50p 50p 400p 5n)
+
 * ---------------------------------------------------------------- preset from an empty filter
 xpre  0 vddp 0 vddp preset vctrlp vddp vss cp
 vpre  preset 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -42,8 +53,8 @@ vpre  preset 0 pwl(0 0 2n 0 2.1n {vdd})
 
 .control
 set num_threads=1
-save i(vc1) i(voff1) i(vddo) v(vdd) v(vctrlp) v(xpre.c1) v(preset)
-tran 50p 300n 0 0.5n
+save i(vc1) i(voff1) i(vddo) i(vlk1) i(vlko) v(vdd) v(vctrlp) v(xpre.c1) v(preset)
+tran 10p 300n 0 20p
 
 * ---------------------------------------------------------------- currents per level
 * Each meas result is cleared first, because a failed meas would keep the
@@ -51,6 +62,7 @@ tran 50p 300n 0 0.5n
 let iup = vector(5)
 let idn = vector(5)
 let ioff = vector(5)
+let qlock = vector(5)
 let k = 0
 while k lt 5
   let t0 = k * 60n
@@ -66,6 +78,12 @@ while k lt 5
   let b = t0 + 59n
   unlet dn_avg
   meas tran dn_avg avg i(vc1) from=$&a to=$&b > /dev/null
+  let a = t0 + 36n
+  let b = t0 + 56n
+  unlet q_main q_out
+  meas tran q_main integ i(vlk1) from=$&a to=$&b > /dev/null
+  meas tran q_out integ i(vlko) from=$&a to=$&b > /dev/null
+  let qlock[k] = (q_main + q_out) / 4
   let iup[k] = up_avg * 1e6
   let idn[k] = -dn_avg * 1e6
   let ioff[k] = abs(off_avg) * 1e9
@@ -79,6 +97,12 @@ let idn_min_ua = vecmin(idn)
 let idn_max_ua = vecmax(idn)
 let mismatch_pct = vecmax(abs(iup - idn) / ((iup + idn) / 2)) * 100
 let idle_out_na = vecmax(ioff)
+
+* Net charge over the window, as a phase offset at the mean pump current.
+let offset_ps = qlock / ((iup + idn) / 2 * 1e-6) * 1e12
+let offset_ps_max = vecmax(abs(offset_ps))
+let offset_ps_bottom = offset_ps[0]
+let offset_ps_top = offset_ps[4]
 let idle_supply_ua = -supply_avg * 1e6
 
 * ---------------------------------------------------------------- preset time
@@ -98,5 +122,8 @@ echo "mismatch_pct = $&mismatch_pct"
 echo "idle_out_na = $&idle_out_na"
 echo "idle_supply_ua = $&idle_supply_ua"
 echo "preset_ns = $&preset_ns"
+echo "offset_ps_bottom = $&offset_ps_bottom"
+echo "offset_ps_top = $&offset_ps_top"
+echo "offset_ps_max = $&offset_ps_max"
 .endc
 .end

@@ -1,4 +1,4 @@
-* dsm_cosim block bench: modulator RTL through kit buffers
+* dsm_cosim block bench: modulator RTL and its kit select flip-flop
 * ============================================================================
 * dsm_cosim.sp: co-simulated modulator, duty and clock-to-select
 * ============================================================================
@@ -41,7 +41,7 @@ xload sel 0 0 vdd vdd sel_b sky130_fd_sc_hd__inv_1
 * ---------------------------------------------------------------- analysis
 .control
 set num_threads=1
-save vdd clk rstn sel
+save vdd clk rstn sel xdsm.next_buf
 tran 5p 210n
 
 let vh = v(vdd)[0]/2
@@ -49,9 +49,9 @@ let vh = v(vdd)[0]/2
 * Only the figures are printed, so intermediate measures go to /dev/null.
 
 * select held low in reset
-* The co-simulation passes an unknown sel to SPICE as low, so a missing reset
-* is not seen here. The Icarus reset test covers that case.
-meas tran sel_reset_max max v(sel) from=0 to=20n > /dev/null
+* The flip-flop has no reset of its own and powers up in either state, so the
+* check starts after the first clock edge has loaded the held-low next state.
+meas tran sel_reset_max max v(sel) from=5n to=20n > /dev/null
 let sel_high_in_reset = sel_reset_max gt 0.1*v(vdd)[0]
 print sel_high_in_reset
 
@@ -79,6 +79,17 @@ meas tran clk_before_rise when v(clk)=vh rise=1 from=$&rise_window > /dev/null
 meas tran clk_before_fall when v(clk)=vh rise=1 from=$&fall_window > /dev/null
 let clk_to_sel_ns = 1e9*max(sel_rise - clk_before_rise, sel_fall - clk_before_fall)
 print clk_to_sel_ns
+
+* clock to the flip-flop's D, which must clear its hold time
+meas tran next_rise when v(xdsm.next_buf)=vh rise=1 from=30n > /dev/null
+let next_window = next_rise - 4.5n
+meas tran clk_before_next when v(clk)=vh rise=1 from=$&next_window > /dev/null
+let clk_to_next_ns = 1e9*(next_rise - clk_before_next)
+print clk_to_next_ns
+
+* margin to the select window of 2.5 ns - t_D at its shortest
+let window_margin_ns = 1.94 - clk_to_sel_ns
+print window_margin_ns
 .endc
 
 .end

@@ -1,62 +1,172 @@
-* linearity: every code after lock, against a lane at code 0
+* linearity: one lane swept over all codes on a locked VCDL bias
 * ============================================================================
-* linearity.sp: relative delay of all 16 codes after lock
+* linearity.sp: lane code sweep on the bias of a locked VCDL
 * ============================================================================
 
 .include $ROOT/benches/word.inc
-.include $ROOT/spice/dsm.spice
-.include $ROOT/spice/dll.spice
 .include $ROOT/spice/lane.spice
-.include $ROOT/spice/deskew.spice
 
-* ---------------------------------------------------------------- supplies
-Vip   vip   0 {vdd}
-Vrest vrest 0 {vdd}
+* ---------------------------------------------------------------- timeline
+* Code k is applied at t_sweep + k x hold. The measurement skips 6 ns after each
+* change, longer than the lane's latency, and reads the next 6 ns, which hold at
+* least one rising and one falling edge. The control voltage is held, so no
+* modulator pattern needs averaging.
+.param t_sweep = 30n
+.param hold    = 12n
+
+* ---------------------------------------------------------------- supply
+Vip vip 0 {vdd}
 
 * ---------------------------------------------------------------- clock and data
-* One 50 ohm source feeds REF and both lanes' DIN, so the clock passes through the line.
+* One 50 ohm source feeds REF and DIN, as in the whole circuit. The VCDL keeps
+* running through the sweep, so its bias carries the line's own kick.
 Vsrc srcs 0 pulse(0 {vdd} 2n 50p 50p 2.45n 5n)
-Rsrc srcs clkin 50
-Ven  ens 0 pwl(0 0 100n 0 100.05n {vdd})
-Ren  ens en 50
+Rsrc srcs din 50
 
-* ---------------------------------------------------------------- modulator word and codes
-Vw7 w7 0 {vdd*word7}
-Vw6 w6 0 {vdd*word6}
-Vw5 w5 0 {vdd*word5}
-Vw4 w4 0 {vdd*word4}
-Vw3 w3 0 {vdd*word3}
-Vw2 w2 0 {vdd*word2}
-Vw1 w1 0 {vdd*word1}
-Vw0 w0 0 {vdd*word0}
+* ---------------------------------------------------------------- VCDL at its locked control voltage
+* The search below sets Vctrl so that the word's mix of taps 9 and 10 lies one
+* period after REFB, which is where the loop holds it.
+Vctrl vctrls 0 1.0
+Rctrl vctrls vctrl 50
+Vneff neff 0 {9 + word/256}
+Rneff neff 0 1meg
+
+Xvcdl din vctrl refb p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p10b vbn vbp vip 0 vcdl
+Xmux  p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 refb 0 fb rref vip 0 tapmux
+
+* Tap and bias loads as in the DLL and the macro.
+Cw_p1  p1  0 4f
+Cw_p2  p2  0 4f
+Cw_p3  p3  0 4f
+Cw_p4  p4  0 4f
+Cw_p5  p5  0 4f
+Cw_p6  p6  0 4f
+Cw_p7  p7  0 4f
+Cw_p8  p8  0 4f
+Cw_p9  p9  0 4f
+Cw_p10 p10 0 4f
+Cw_p11 p11 0 4f
+Cw_p12 p12 0 4f
+Cw_fb  fb  0 5f
+Cw_rrf rref 0 5f
+Cw_vbn vbn 0 40f
+Cw_vbp vbp 0 40f
 
 * ---------------------------------------------------------------- code sweep
-* Code k is applied from 500 ns + k x 25 ns: 5 ns to settle, then 4 cycles held.
-Vc3 c3s 0 pulse(0 {vdd} 700n 50p 50p 200n 400n)
-Vc2 c2s 0 pulse(0 {vdd} 600n 50p 50p 100n 200n)
-Vc1 c1s 0 pulse(0 {vdd} 550n 50p 50p 50n 100n)
-Vc0 c0s 0 pulse(0 {vdd} 525n 50p 50p 25n 50n)
+Vc3 c3s 0 pulse(0 {vdd} {t_sweep + 8*hold} 50p 50p {8*hold - 50p} {16*hold})
+Vc2 c2s 0 pulse(0 {vdd} {t_sweep + 4*hold} 50p 50p {4*hold - 50p} {8*hold})
+Vc1 c1s 0 pulse(0 {vdd} {t_sweep + 2*hold} 50p 50p {2*hold - 50p} {4*hold})
+Vc0 c0s 0 pulse(0 {vdd} {t_sweep + hold}   50p 50p {hold - 50p}   {2*hold})
 Rc3 c3s c3 50
 Rc2 c2s c2 50
 Rc1 c1s c1 50
 Rc0 c0s c0 50
 
-* ---------------------------------------------------------------- the IP on the sweep, second lane at code 0
-Xdut vip 0 clkin en w7 w6 w5 w4 w3 w2 w1 w0 c3 c2 c1 c0 clkin dout_ip vbn vbp deskew
-Xref clkin dout_ref 0 0 0 0 vbn vbp vrest 0 lane
+* ---------------------------------------------------------------- lane and its receiver
+Xlane din dout c3 c2 c1 c0 vbn vbp vip 0 lane
+Xff   dout din 0 0 vip vip q sky130_fd_sc_hd__dfxtp_1
 
-* ---------------------------------------------------------------- receiver flip-flops
-Xffip dout_ip clkin 0 0 vrest vrest qip sky130_fd_sc_hd__dfxtp_1
-Xffref dout_ref clkin 0 0 vrest vrest qref sky130_fd_sc_hd__dfxtp_1
+* ---------------------------------------------------------------- reference line at code 0
+* The lane's delay is read against a second line and filter on the same bias.
+* From the operating point the lane filter takes over 100 ns to reach the bias
+* of a switching line, which moved the delay by 75 ps, and the reference
+* cancels that drift so that the sweep can start at 30 ns. Its T inputs are
+* held low, as its decoder would hold them at code 0.
+Xrbias vbn vbp rvbnf rvbpf vip 0 lanebias
+Xrline din rout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rvbnf rvbpf vip 0 vernier
+Cw_rvbnf rvbnf 0 28f
+Cw_rvbpf rvbpf 0 28f
+Cw_rout  rout  0 10f
+Xrff  rout din 0 0 vip vip rq sky130_fd_sc_hd__dfxtp_1
 
 .control
-set num_threads=1
-save v(dout_ip) v(dout_ref) v(vip)
-tran 20p 900n 0 20p
-let dout_ip = v(dout_ip)
-let dout_ref = v(dout_ref)
+save v(refb) v(p9) v(p10) v(neff) v(vip)
+
+* ---------------------------------------------------------------- control voltage search
+* Bisection until both ends of the bracket are measured, then false position
+* with the Illinois correction, at most 12 runs of 20 ns. Each run starts from
+* its own operating point, so the lane bias is settled at the new voltage.
+set low = 0.6
+set high = 1.2
+set error_low = 0
+set error_high = 0
+set have_low = 0
+set have_high = 0
+set side = 0
+set found = 0
+set guess = 0.9
+set run = 0
+repeat 12
+  alter vctrl dc = $guess
+  tran 20p 20n 0 20p
+  let top = v(vip)[0]
+  if $high gt top
+    set high = "$&top"
+  end
+  let half = 0.5 * top
+  let weight = v(neff)[0] - 9
+  let delay9 = -1
+  let delay10 = -1
+  meas tran delay9 trig v(refb) val=$&half rise=2 targ v(p9) val=$&half rise=2
+  meas tran delay10 trig v(refb) val=$&half rise=2 targ v(p10) val=$&half rise=2
+  if delay9 lt 0 or delay10 lt 0
+    * too slow for the run to show the tap edges
+    set low = $guess
+    set have_low = 0
+  else
+    let error = (1 - weight) * delay9 + weight * delay10 - 5e-9
+    let stage = (error + 5e-9) / v(neff)[0] * 1e12
+    if error * error lt 2.5e-23
+      set found = 1
+      break
+    end
+    if error gt 0
+      set low = $guess
+      set error_low = "$&error"
+      set have_low = 1
+      if $side = -1
+        let halved = $error_high / 2
+        set error_high = "$&halved"
+      end
+      set side = -1
+    else
+      set high = $guess
+      set error_high = "$&error"
+      set have_high = 1
+      if $side = 1
+        let halved = $error_low / 2
+        set error_low = "$&halved"
+      end
+      set side = 1
+    end
+  end
+  if $have_low + $have_high = 2
+    let next = ($low * $error_high - $high * $error_low) / ($error_high - $error_low)
+  else
+    let next = ($low + $high) / 2
+  end
+  set guess = "$&next"
+  let count = $run + 1
+  set run = "$&count"
+end
+
+if $found = 0
+  echo "search: no control voltage within 5 ps in 12 runs, so the bench stops here"
+  quit 1
+end
+echo "vctrl_v = $guess"
+echo "stage_delay_ps = $&stage"
+shell python3 $ROOT/deskew/cputime.py here --name cpu_minutes_search
+
+* ---------------------------------------------------------------- code sweep
+save v(dout) v(rout)
+alter vctrl dc = $guess
+tran 20p 225n 0 20p
+let dout_ip = v(dout)
+let dout_ref = v(rout)
 let vdd_ip = v(vip)
 set filetype=binary
 write linearity.raw dout_ip dout_ref vdd_ip
+shell python3 $ROOT/deskew/cputime.py here
 .endc
 .end

@@ -1,102 +1,132 @@
-* vernier_block: step and its ratio to the VCDL stage delay
+* vernier_block: vernier step against the locked stage delay
 * ============================================================================
-* vernier_block.sp: vernier step against t_D, lane energy per edge
+* vernier_block.sp: vernier step, cell-edge steps and lane power
 * ============================================================================
 
 .include $ROOT/spice/lane.spice
 
-Vdd   vdd 0 {vdd}
+* ---------------------------------------------------------------- supplies
+Vdd   vdd   0 {vdd}
 Vlane vlane 0 {vdd}
-Vc    vctrl 0 0.85
+Vc    vctrl 0 0.9
 
-* reference and data, 50 ohm sources with 50 ps edges
+* ---------------------------------------------------------------- reference and data
+* 50 ohm sources with 50 ps edges, both at 200 MHz. Data starts at 8.5 ns, so
+* the search runs, which end there, carry no edges through the lanes.
 Vref refs 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 Rref refs ref 50
-Vdin dins 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+Vdin dins 0 pulse(0 {vdd} 8.5n 50p 50p 2.45n 5n)
 Rdin dins din 50
 
-* VCDL on the tapmux load sets VBN and VBP
+* ---------------------------------------------------------------- delay line and its tap load
 Xvcdl ref vctrl refb p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p10b vbn vbp vdd 0 vcdl
-Xmux p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 refb 0 fb rref vdd 0 tapmux
+Xmux  p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 refb 0 fb rref vdd 0 tapmux
 
-* lane at code 15 on its own supply, lane at code 0, both through their bias filters
+* ---------------------------------------------------------------- lanes
+* Code 15 on its own supply for power, code 1 for the cell-edge steps, code 0
+* as the reference
 Xfull din outf vlane vlane vlane vlane vbn vbp vlane 0 lane
-Xzero din outz 0 0 0 0 vbn vbp vdd 0 lane
+Xone  din outo 0     0     0     vdd   vbn vbp vdd   0 lane
+Xzero din outz 0     0     0     0     vbn vbp vdd   0 lane
 
-* receiver flip-flops
-Xfff outf clk 0 0 vlane vlane qf sky130_fd_sc_hd__dfxtp_1
-Xffz outz clk 0 0 vdd vdd qz sky130_fd_sc_hd__dfxtp_1
-Vclk clk 0 0
+* ---------------------------------------------------------------- receiver flip-flops
+Xfff outf dff 0 0 vlane vlane qf sky130_fd_sc_hd__dfxtp_1
+Xffo outo dff 0 0 vdd   vdd   qo sky130_fd_sc_hd__dfxtp_1
+Xffz outz dff 0 0 vdd   vdd   qz sky130_fd_sc_hd__dfxtp_1
+Vdff dff 0 0
 
 .control
 set num_threads=1
-save v(p1) v(p5) v(outf) v(outz) v(vdd) i(vlane) v(din) v(vbn) v(xfull.vbnf)
+save v(vdd) v(p1) v(p5) v(outf) v(outo) v(outz) v(din) i(vlane)
 
 op
 let vhalf = v(vdd)/2
 set vh = $&vhalf
 
-* secant search for t_D = 5 ns / 9.5, six runs at most
-* Values live in variables, because each tran opens a new plot.
+* ---------------------------------------------------------------- VCTRL search
+* Secant search for t_D = 5 ns / 9.5, seven runs in all, on 1/t_D, which the
+* degenerated bias generator makes nearly linear in VCTRL. Each run starts from
+* the operating point at its VCTRL, so the first edge through the line already
+* sees settled bias. A step is held within 0.25 V, because 1/t_D bends at low
+* VCTRL. Values live in variables, because each tran opens a new
+* plot.
 set target = 526.3158e-12
-set va = 0.8
+set va = 1.1
 set vb = 0.9
 alter vc dc = $va
-tran 5p 24n
-meas tran a1 when v(p1)=$vh rise=2
-meas tran a5 when v(p5)=$vh rise=2
-let ta = (a5 - a1)/4
-set ta = $&ta
+tran 5p 8.5n
+meas tran a1 when v(p1)=$vh cross=1
+meas tran a5 when v(p5)=$vh cross=1
+let ra = 4/(a5 - a1)
+set ra = $&ra
 let run = 0
 set run = 0
-while $run lt 5
+while $run lt 6
   alter vc dc = $vb
-  tran 5p 24n
-  meas tran b1 when v(p1)=$vh rise=2
-  meas tran b5 when v(p5)=$vh rise=2
-  let tb = (b5 - b1)/4
-  let vn = $vb + ($target - tb)*($vb - $va)/(tb - $ta)
+  tran 5p 8.5n
+  meas tran b1 when v(p1)=$vh cross=1
+  meas tran b5 when v(p5)=$vh cross=1
+  let rb = 4/(b5 - b1)
+  let vn = $vb + (1/$target - rb)*($vb - $va)/(rb - $ra)
+  if vn < $vb - 0.25
+    let vn = $vb - 0.25
+  end
+  if vn > $vb + 0.25
+    let vn = $vb + 0.25
+  end
+  if vn < 0.4
+    let vn = 0.4
+  end
+  if vn > 1.6
+    let vn = 1.6
+  end
   set va = $vb
-  set ta = $&tb
+  set ra = $&rb
   set vb = $&vn
   let run = $run + 1
   set run = $&run
 end
 
-* final run at the found VCTRL
+* ---------------------------------------------------------------- locked run
 alter vc dc = $vb
-tran 5p 44n
-meas tran c1 when v(p1)=$vh rise=3
-meas tran c5 when v(p5)=$vh rise=3
-meas tran d1 when v(p1)=$vh fall=3
-meas tran d5 when v(p5)=$vh fall=3
-meas tran fr when v(outf)=$vh rise=5
-meas tran zr when v(outz)=$vh rise=5
-meas tran ff when v(outf)=$vh fall=5
-meas tran zf when v(outz)=$vh fall=5
-meas tran qlane integ i(vlane) from=20n to=40n
-meas tran dr when v(din)=$vh rise=5
-meas tran vbn_mean avg v(vbn) from=20n to=40n
-meas tran vbnf_mean avg v(xfull.vbnf) from=20n to=40n
-let lane0_ps = (zr - dr)*1e12
+tran 2p 17.5n
+meas tran c1 when v(p1)=$vh cross=3
+meas tran c5 when v(p5)=$vh cross=3
+meas tran d1 when v(p1)=$vh cross=4
+meas tran d5 when v(p5)=$vh cross=4
+meas tran full_r when v(outf)=$vh rise=1
+meas tran one_r when v(outo)=$vh rise=1
+meas tran zero_r when v(outz)=$vh rise=1
+meas tran full_f when v(outf)=$vh fall=1
+meas tran one_f when v(outo)=$vh fall=1
+meas tran zero_f when v(outz)=$vh fall=1
+meas tran din_r when v(din)=$vh rise=1
+meas tran qlane integ i(vlane) from=10.5n to=15.5n
+
+* A rising data edge meets a falling cell edge in odd stages, so stage 1 of the
+* code-1 lane gives the falling-edge step on rising data and the rising-edge
+* step on falling data.
 let td_ps = ((c5 - c1) + (d5 - d1))/8*1e12
-let step_rise_ps = (fr - zr)/15*1e12
-let step_fall_ps = (ff - zf)/15*1e12
+let step_rise_ps = (full_r - zero_r)/15*1e12
+let step_fall_ps = (full_f - zero_f)/15*1e12
+let cell_fall_step_ps = (one_r - zero_r)*1e12
+let cell_rise_step_ps = (one_f - zero_f)*1e12
+let cell_edge_mismatch_pct = 100*abs(cell_rise_step_ps - cell_fall_step_ps)/(cell_rise_step_ps + cell_fall_step_ps)*2
 let ratio_rise_permil = step_rise_ps/td_ps*1000
 let ratio_fall_permil = step_fall_ps/td_ps*1000
 let vctrl_lock = $vb
-let energy_fj = -qlane*v(vdd)[0]/8*1e15
-let lane_power_mw = energy_fj*1e-15*4e8*1e3
+let lane_power_mw = -qlane/5n*v(vdd)[0]*1e3
+let lane0_ps = (zero_r - din_r)*1e12
 print td_ps
 print step_rise_ps
 print step_fall_ps
+print cell_rise_step_ps
+print cell_fall_step_ps
+print cell_edge_mismatch_pct
 print ratio_rise_permil
 print ratio_fall_permil
 print vctrl_lock
-print energy_fj
 print lane_power_mw
 print lane0_ps
-print vbn_mean
-print vbnf_mean
 .endc
 .end

@@ -61,6 +61,21 @@ def pair_edges(ip, ref, reach):
     return Pairs(ip, delay, ref[claims == 0], reach)
 
 
+def latency(ip, ref, period):
+    """Typical delay of IP edges after reference edges, modulo the period.
+
+    The phase of each IP edge after the last reference edge is averaged on a
+    circle, so a delay near a whole period does not split in two.
+    """
+    index = np.searchsorted(ref, ip, side="right") - 1
+    after = index >= 0
+    if not after.any():
+        raise Unmeasured("no IP edge follows a reference edge")
+    phase = 2 * np.pi * (ip[after] - ref[index[after]]) / period
+    angle = np.angle(np.mean(np.exp(1j * phase)))
+    return (angle % (2 * np.pi)) / (2 * np.pi) * period
+
+
 def check_spacing(times, period, what):
     gaps = np.diff(times)
     jumps = np.flatnonzero(np.abs(gaps - period) > period / 4)

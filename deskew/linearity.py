@@ -37,7 +37,8 @@ def measure(arguments):
     period = arguments.period_ns * 1e-9
     start, hold, settle = (value * 1e-9 for value in
                            (arguments.start_ns, arguments.hold_ns, arguments.settle_ns))
-    pairs = lane_pairs(time, vectors, threshold, period)
+    # The reference may be the lane's own input, several nanoseconds early.
+    pairs = lane_pairs(time, vectors, threshold, period, follow=True)
 
     def sweep(direction):
         levels = []
@@ -50,9 +51,15 @@ def measure(arguments):
     report = Report()
     report.directions("dnl_lsb", lambda direction: np.max(np.abs(sweep(direction)[1])), largest)
     report.directions("monotonic", lambda direction: sweep(direction)[2], min)
+    report.directions("step_sigma_ps", lambda direction: step_sigma(*sweep(direction)[:2]), largest)
     for direction in DIRECTIONS:
         report.measure(f"lsb_ps_{direction}", lambda direction=direction: sweep(direction)[0] * 1e12)
     return report
+
+
+def step_sigma(lsb, dnl):
+    """Standard deviation of the code steps, in ps."""
+    return np.std(lsb * (1 + dnl), ddof=1) * 1e12
 
 
 def main(argv=None):

@@ -7,11 +7,12 @@ import sys
 import numpy as np
 
 from .edges import crossings, tap_spacing, window
-from .figures import (farthest, largest, overshoot, period_ratio, settle_time,
-                      supply_shift, window_mean)
+from .figures import (edge_noise, farthest, largest, overshoot, period_two, tap_ratios,
+                      settle_time, supply_shift, window_mean)
 from .report import Report, add_word, lane_pairs, load, parser, run, span_ns
 
 VECTORS = ("dout_ip", "dout_ref", "tap9", "tap10", "vctrl", "vdd_ip", "i_ip")
+LEAST_DELAY_TRAVEL = 1e-12   # s, smallest relative-delay travel for an overshoot
 
 
 # ---------------------------------------------------------------- options
@@ -21,9 +22,9 @@ def options(argv):
                             "power and overshoot of the lock bench.")
     add_word(result)
     result.add_argument("--code", type=int, default=15, help="IP lane code")
-    result.add_argument("--en-ns", type=float, default=100, help="enable time")
-    result.add_argument("--locked-ns", type=float, nargs=2, default=[600, 700], metavar=("START", "STOP"))
-    result.add_argument("--psr-ns", type=float, nargs=2, default=[700, 740], metavar=("START", "STOP"))
+    result.add_argument("--en-ns", type=float, default=20, help="enable time")
+    result.add_argument("--locked-ns", type=float, nargs=2, default=[360, 440], metavar=("START", "STOP"))
+    result.add_argument("--psr-ns", type=float, nargs=2, default=[440, 520], metavar=("START", "STOP"))
     result.add_argument("--period-ns", type=float, default=5, help="reference period")
     result.add_argument("--target-step-ps", type=float, default=10)
     arguments = result.parse_args(argv)
@@ -57,6 +58,9 @@ def measure(arguments):
     def dither(direction):
         return np.ptp(locked_delay(direction)) * 1e12
 
+    def noise(direction):
+        return edge_noise(locked_delay(direction)) * 1e12
+
     def supply(direction):
         final = np.mean(locked_delay(direction))
         delay = window(pairs[direction], *arguments.psr, period, "supply window")[1]
@@ -67,23 +71,38 @@ def measure(arguments):
         times, delay = window(pairs[direction], enable, locked[1], period, "from enable")
         return settle_time(times, delay, final, enable) * 1e9
 
+    # The overshoot is read while locking, before the locked window's dither.
+    def delay_overshoot(direction):
+        final = np.mean(locked_delay(direction))
+        times, delay = window(pairs[direction], enable, locked[0], period, "while locking")
+        return overshoot(times, delay, enable, final, locked[0], LEAST_DELAY_TRAVEL)
+
     # relative delay, rise and fall apart
     report.directions("step_ps", step, lambda values: farthest(values, arguments.target_step_ps))
     report.directions("dither_ps", dither, largest)
+    report.directions("edge_noise_ps", noise, largest)
     report.directions("psr_ps", supply, largest)
     report.directions("lock_ns", lock_time, largest)
+    report.directions("overshoot_pct", delay_overshoot, largest)
 
     # loop
-    # The phase detector compares rising edges, so the tap spacing is read on rising edges only.
+    # The phase detector compares rising edges, so the taps are read on rising edges only.
     taps = {name: crossings(time, vectors[name], threshold)["rise"] for name in ("tap9", "tap10")}
-    report.measure("period_ratio", lambda: period_ratio(
-        tap_spacing(taps["tap9"], taps["tap10"], *locked, period), arguments.word, period))
 
-    def stability():
-        final = window_mean(time, vectors["vctrl"], *locked)
-        return overshoot(time, vectors["vctrl"], enable, final, locked[1])
+    def ratios(start, stop):
+        spacing = tap_spacing(taps["tap9"], taps["tap10"], start, stop, period)
+        return tap_ratios(spacing, arguments.word, period)
 
-    report.measure("overshoot_pct", stability)
+    report.measure("period_ratio", lambda: np.mean(ratios(*locked)))
+    report.measure("harmonic_max", lambda: np.max(ratios(enable, locked[1])))
+
+    # VCTRL is sampled once a period, on the reference lane's rising edges.
+    def vctrl_period_two():
+        sampled = crossings(time, vectors["dout_ref"], threshold)["rise"]
+        sampled = sampled[(sampled >= locked[0]) & (sampled < locked[1])]
+        return period_two(np.interp(sampled, time, vectors["vctrl"])) * 1e3
+
+    report.measure("vctrl_p2_mv", vctrl_period_two)
 
     # power
     report.measure("power_mw", lambda: window_mean(time, vectors["vdd_ip"] * vectors["i_ip"], *locked) * 1e3)

@@ -22,7 +22,7 @@ def options(argv):
     result.add_argument("raw", help="lock.raw of the lock bench")
     result.add_argument("-o", "--output", required=True, help="PNG file to write")
     result.add_argument("--period-ns", type=float, default=5)
-    result.add_argument("--locked-ns", type=float, nargs=2, default=[600, 700])
+    result.add_argument("--locked-ns", type=float, nargs=2, default=[360, 440])
     add_word(result)
     return result.parse_args(argv)
 

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from .edges import DIRECTIONS, Unmeasured, crossings, pair_edges
+from .edges import DIRECTIONS, Unmeasured, crossings, latency, pair_edges
 from .raw import RawError, read_raw
 
 
@@ -120,12 +120,27 @@ def load(raw, names, vnom):
     return time, vectors, nominal / 2
 
 
-def lane_pairs(time, vectors, threshold, period):
-    """Pair IP and reference lane edges, each direction on its own."""
+def lane_pairs(time, vectors, threshold, period, follow=False):
+    """Pair IP and reference lane edges, each direction on its own.
+
+    With follow, each reference edge is first moved by the IP lane's typical
+    latency, so that a lane can be read against its own input.
+    """
     ip = crossings(time, vectors["dout_ip"], threshold)
     ref = crossings(time, vectors["dout_ref"], threshold)
-    return {direction: pair_edges(ip[direction], ref[direction], period / 4)
-            for direction in DIRECTIONS}
+    result = {}
+    for direction in DIRECTIONS:
+        shift = 0.0
+        if follow:
+            # With no edge to follow, the windows report the lost edges.
+            try:
+                shift = latency(ip[direction], ref[direction], period)
+            except Unmeasured:
+                pass
+        pairs = pair_edges(ip[direction], ref[direction] + shift, period / 4)
+        pairs.delay += shift
+        result[direction] = pairs
+    return result
 
 
 def run(measure):

@@ -65,7 +65,8 @@ so, and its figure stands on the pending list.
    * - R9
      - Dither was budgeted at word 128 only; short code holds sample the pattern's phase.
      - serious
-     - Word kept between 64 and 192 on a grid of 16 (see S2); each code held 4 cycles.
+     - Word kept between 64 and 192 on a grid of 16 (see S2). The linearity bench holds the control voltage,
+       so its codes sample no modulator pattern.
      - ``make trim``; ``lock`` row dither; ``linearity`` bench.
    * - R10
      - Stability read after the lane filter hides a period-2 mode.

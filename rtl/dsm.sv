@@ -3,11 +3,13 @@
 // ============================================================================
 `timescale 1ns/1ps
 
+// The select register itself is a kit flip-flop outside this module, clocked
+// by the same buffered tap, so sel_next is combinational from the accumulator.
 module dsm (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [7:0] word,
-    output logic       sel
+    output logic       sel_next
 );
 
     logic [1:0] reset_sync;
@@ -29,13 +31,13 @@ module dsm (
     assign sum = {1'b0, acc} + {1'b0, word};
 
     always_ff @(posedge clk or negedge reset_n_sync) begin
-        if (!reset_n_sync) begin
+        if (!reset_n_sync)
             acc <= 8'd0;
-            sel <= 1'b0;
-        end else begin
+        else
             acc <= sum[7:0];
-            sel <= sum[8];
-        end
     end
+
+    // ------------------------------------------------------------ next select
+    assign sel_next = reset_n_sync & sum[8];
 
 endmodule

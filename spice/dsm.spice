@@ -1,5 +1,5 @@
 * ============================================================================
-* dsm.spice: modulator RTL co-simulated through kit buffers
+* dsm.spice: modulator RTL and its kit select flip-flop
 * ============================================================================
 
 .subckt dsm_cosim CLK RSTN WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 SEL VDD VSS
@@ -23,21 +23,22 @@ abridge_in [clk_buf rstn_buf word7_buf word6_buf word5_buf word4_buf word3_buf w
 +          dsm_adc
 .model dsm_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* ---------------------------------------------------------------- RTL
+* ---------------------------------------------------------------- next-state logic
 * The sign-off command fills in $ROOT when it inlines this file. Run make rtl first.
-artl [clk_d rstn_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d] [sel_d] dsm_rtl
+artl [clk_d rstn_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d] [next_d] dsm_rtl
 .model dsm_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dsm.vvp"] delay=1p
 
-* ---------------------------------------------------------------- clock to output
-* The 1.0 ns is the flop's clock-to-output plus routing, held by the flow at the
-* slow corner, and is applied at every corner so the select window is not overstated.
-aclk_to_q sel_d sel_q dsm_clk_to_q
-.model dsm_clk_to_q d_buffer rise_delay=1.0n fall_delay=1.0n
-
 * ---------------------------------------------------------------- digital to analog
-abridge_out [sel_q] [sel_raw] dsm_dac
-.model dsm_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+* XSPICE would otherwise default to 1 ns; the kit buffer behind sets the real edge.
+abridge_out [next_d] [next_raw] dsm_dac
+.model dsm_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 
-xbuf_sel sel_raw VSS VSS VDD VDD SEL sky130_fd_sc_hd__buf_2
+xbuf_next1 next_raw  VSS VSS VDD VDD next_mid sky130_fd_sc_hd__buf_1
+xbuf_next2 next_mid  VSS VSS VDD VDD next_buf sky130_fd_sc_hd__buf_1
+
+* ---------------------------------------------------------------- select register
+* The RTL's own registers switch with no clock-to-output delay, so two buffers
+* stand in for it and keep D still through the flop's hold time.
+xsel clk_buf next_buf VSS VSS VDD VDD SEL sky130_fd_sc_hd__dfxtp_1
 
 .ends dsm_cosim

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from deskew.edges import Unmeasured
-from deskew.figures import (farthest, largest, linearity, overshoot, period_ratio, settle_time,
-                            supply_shift, window_mean)
+from deskew.figures import (edge_noise, farthest, largest, linearity, overshoot, period_ratio,
+                            period_two, settle_time, supply_shift, tap_ratios, window_mean)
 from waveforms import second_order
 
 NS = 1e-9
@@ -73,19 +73,65 @@ def test_overshoot_of_second_order_step(start, final):
     time = np.arange(0, 700, 0.25) * NS
     vctrl = second_order(time, start, final, 100 * NS, 0.5, 2 * np.pi / (100 * NS))
     expected = 100 * np.exp(-np.pi * 0.5 / np.sqrt(1 - 0.5 ** 2))
-    assert overshoot(time, vctrl, 100 * NS, final, 700 * NS) == pytest.approx(expected, abs=0.01)
+    assert overshoot(time, vctrl, 100 * NS, final, 700 * NS, 1e-3) == pytest.approx(expected, abs=0.01)
 
 
 def test_overshoot_of_first_order_step_is_zero():
     time = np.arange(0, 700, 0.25) * NS
     vctrl = 0.9 + 0.9 * np.exp(-np.maximum(time - 100 * NS, 0) / (50 * NS))
-    assert overshoot(time, vctrl, 100 * NS, 0.9, 700 * NS) == 0
+    assert overshoot(time, vctrl, 100 * NS, 0.9, 700 * NS, 1e-3) == 0
 
 
 def test_overshoot_needs_travel():
     time = np.arange(0, 700, 0.25) * NS
-    with pytest.raises(Unmeasured, match="under 1 mV"):
-        overshoot(time, np.full(len(time), 0.9), 100 * NS, 0.9005, 700 * NS)
+    with pytest.raises(Unmeasured, match="under 0.001"):
+        overshoot(time, np.full(len(time), 0.9), 100 * NS, 0.9005, 700 * NS, 1e-3)
+
+
+def test_overshoot_with_no_sample_after_enable():
+    time = np.arange(0, 50) * NS
+    with pytest.raises(Unmeasured, match="no sample"):
+        overshoot(time, np.ones(50), 60 * NS, 0.9, 70 * NS, 1e-3)
+
+
+# ---------------------------------------------------------------- edge noise and period-2 mode
+
+def test_edge_noise_of_alternation_and_of_a_ramp():
+    # +-0.25 alternation has second differences of +-1
+    assert edge_noise(150 + np.where(np.arange(16) % 2, 0.25, -0.25)) == pytest.approx(1 / np.sqrt(6))
+    assert edge_noise(150 + 0.1 * np.arange(16)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_edge_noise_of_a_white_noise():
+    noise = np.random.default_rng(7).normal(0, 0.2, 20000)
+    assert edge_noise(150 + 0.3 * np.arange(20000) + noise) == pytest.approx(0.2, rel=0.02)
+
+
+def test_edge_noise_needs_three_edges():
+    with pytest.raises(Unmeasured, match="2 edges"):
+        edge_noise(np.array([150.0, 151.0]))
+
+
+@pytest.mark.parametrize("phase", [1.0, -1.0])
+def test_period_two_reads_the_alternation_alone(phase):
+    index = np.arange(16)
+    samples = 0.9 + 2e-3 * index + 1e-4 * index ** 2 + phase * 3e-3 * np.where(index % 2, -1.0, 1.0)
+    assert period_two(samples) == pytest.approx(3e-3, rel=1e-9)
+
+
+def test_period_two_of_a_smooth_settling_is_near_zero():
+    samples = 0.9 + 0.1 * np.exp(-np.arange(16) / 5.0)
+    assert period_two(samples) < 1e-4
+
+
+def test_period_two_needs_samples():
+    with pytest.raises(Unmeasured, match="too few"):
+        period_two(np.array([0.9, 0.91, 0.9]))
+
+
+def test_tap_ratios_are_per_spacing():
+    spacing = np.array([1.0, 1.3, 2.0]) * 5 * NS / 9.5
+    assert tap_ratios(spacing, 128, 5 * NS) == pytest.approx([1.0, 1.3, 2.0])
 
 
 # ---------------------------------------------------------------- linearity

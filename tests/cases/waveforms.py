@@ -14,10 +14,10 @@ VDD      = 1.8
 PERIOD   = 5e-9
 FIRST    = 0.5e-9        # first reference rising edge
 RAMP     = 50e-12
-ENABLE   = 100e-9
-LOCKED   = (600e-9, 700e-9)
-SUPPLY   = (700e-9, 740e-9)
-STOP     = 750e-9
+ENABLE   = 20e-9
+LOCKED   = (360e-9, 440e-9)
+SUPPLY   = (440e-9, 520e-9)
+STOP     = 530e-9
 
 
 # ---------------------------------------------------------------- signals
@@ -64,16 +64,23 @@ class Direction:
     start: float = 0.3              # delay before enable, share of the locked delay
     dither: float = 1e-12           # peak to peak in the locked window
     supply: tuple = (3e-12, -2e-12) # shift in each half of the supply window
+    zeta: float = None              # damping of a second-order approach, in place of tau
+    peak: float = 60e-9             # time of its first peak after the first edge after enable
 
 
 def relative_delay(reference, direction):
     delay = np.full(len(reference), direction.delay * direction.start)
     after = reference >= ENABLE
-    delay[after] = direction.delay + (direction.start - 1) * direction.delay * np.exp(
-        -(reference[after] - ENABLE) / direction.tau)
+    if direction.zeta is None:
+        delay[after] = direction.delay + (direction.start - 1) * direction.delay * np.exp(
+            -(reference[after] - ENABLE) / direction.tau)
+    else:
+        natural = np.pi / direction.peak / np.sqrt(1 - direction.zeta ** 2)
+        delay[after] = second_order(reference[after], direction.start * direction.delay,
+                                    direction.delay, reference[after][0], direction.zeta, natural)
 
     # Cut the approach to the exact final value 50 ns before the locked window, so the
-    # window mean is exact. The step left there is under 0.2% for tau up to 70 ns.
+    # window mean is exact. The step left there is under 1.2% for tau up to 70 ns.
     delay[reference >= LOCKED[0] - 50e-9] = direction.delay
 
     locked = (reference >= LOCKED[0]) & (reference < LOCKED[1])
@@ -86,11 +93,14 @@ def relative_delay(reference, direction):
 
 
 def lock_bench(path, rise=Direction(), fall=Direction(), tap_delay=PERIOD / 9.5, zeta=0.5,
-               drop=(), glitch=(), swap_lanes=False, binary=True):
+               drop=(), glitch=(), swap_lanes=False, binary=True, tap_bump=0.0, alternation=0.0):
     """Write a lock bench raw file.
 
     drop removes the IP lane pulse that starts at each given reference rising
-    edge. glitch adds a 200 ps IP lane pulse at each given time.
+    edge. glitch adds a 200 ps IP lane pulse at each given time. tap_bump
+    widens the tap spacing by that share at 150.5 ns, tapering over about 30 ns.
+    alternation adds +-that many volts to vctrl, switching between reference
+    rising edges, a period-2 mode.
     """
     ref_rise, ref_fall = clock(STOP)
     ip_rise = ref_rise + relative_delay(ref_rise, rise)
@@ -101,21 +111,25 @@ def lock_bench(path, rise=Direction(), fall=Direction(), tap_delay=PERIOD / 9.5,
     ip_rise = np.concatenate([ip_rise, glitch])
     ip_fall = np.concatenate([ip_fall, np.add(glitch, 200e-12)])
 
-    tap_rise = ref_rise + 9 * tap_delay
+    spacing = tap_delay * (1 + tap_bump * np.exp(-((ref_rise - 150.5e-9) / 30e-9) ** 2))
+    tap_rise = ref_rise + 9 * spacing
+    switch = np.arange(3e-9, STOP, 2 * PERIOD)
     signals = {
         "v(dout_ip)": logic(ip_rise, ip_fall),
         "v(dout_ref)": logic(ref_rise, ref_fall),
         "tap9": logic(tap_rise, tap_rise + PERIOD / 2),
-        "tap10": logic(tap_rise + tap_delay, tap_rise + tap_delay + PERIOD / 2),
+        "tap10": logic(tap_rise + spacing, tap_rise + spacing + PERIOD / 2),
         "v(vdd_ip)": supply_wave(),
         "i(i_ip)": supply_current(ref_rise),
+        "mode": logic(switch, switch + PERIOD, vdd=1.0),
     }
     if swap_lanes:
         signals["v(dout_ip)"], signals["v(dout_ref)"] = signals["v(dout_ref)"], signals["v(dout_ip)"]
 
     fine = np.arange(0.0, STOP, 0.25e-9)
     time, vectors = sample(signals, fine, STOP)
-    vectors["v(vctrl)"] = second_order(time, VDD, 0.9, ENABLE, zeta, 2 * np.pi / 100e-9)
+    mode = vectors.pop("mode")
+    vectors["v(vctrl)"] = second_order(time, VDD, 0.9, ENABLE, zeta, 2 * np.pi / 100e-9) + alternation * (2 * mode - 1)
     return write_raw(path, time, vectors, binary=binary)
 
 
@@ -145,28 +159,31 @@ def supply_current(reference, base=1e-3, peak=1e-3):
 
 # ---------------------------------------------------------------- start-up bench
 
-def startup_bench(path, tap_delay, supply=VDD):
-    ref_rise, _ = clock(STOP)
+def startup_bench(path, tap_delay, supply=VDD, stop=750e-9):
+    ref_rise, _ = clock(stop)
     tap_rise = ref_rise + 9 * tap_delay
     signals = {
         "tap9": logic(tap_rise, tap_rise + PERIOD / 2),
         "tap10": logic(tap_rise + tap_delay, tap_rise + tap_delay + PERIOD / 2),
         "v(vdd_ip)": (np.array([0.0, 1e-9]), np.array([supply, VDD])),
     }
-    time, vectors = sample(signals, np.array([]), STOP)
+    time, vectors = sample(signals, np.array([]), stop)
     return write_raw(path, time, vectors)
 
 
 # ---------------------------------------------------------------- linearity bench
 
-def linearity_bench(path, rise_levels, fall_levels, start=100e-9, hold=20e-9, drop=()):
-    """Write a code sweep: code k holds from start + k * hold with the given delays."""
+def linearity_bench(path, rise_levels, fall_levels, start=100e-9, hold=20e-9, drop=(), latency=0.0):
+    """Write a code sweep: code k holds from start + k * hold with the given delays.
+
+    latency is added to every delay, as when the reference is the lane's input.
+    """
     stop = start + len(rise_levels) * hold + 10e-9
     ref_rise, ref_fall = clock(stop)
 
     def delay(reference, levels):
         code = np.clip(np.floor((reference - start) / hold).astype(int), 0, len(levels) - 1)
-        return np.asarray(levels)[code]
+        return np.asarray(levels)[code] + latency
 
     ip_rise = ref_rise + delay(ref_rise, rise_levels)
     ip_fall = ref_fall + delay(ref_fall, fall_levels)
@@ -177,6 +194,35 @@ def linearity_bench(path, rise_levels, fall_levels, start=100e-9, hold=20e-9, dr
     signals = {
         "v(dout_ip)": logic(ip_rise, ip_fall),
         "v(dout_ref)": logic(ref_rise, ref_fall),
+        "v(vdd_ip)": (np.array([0.0]), np.array([VDD])),
+    }
+    time, vectors = sample(signals, np.array([]), stop)
+    return write_raw(path, time, vectors)
+
+
+# ---------------------------------------------------------------- code change bench
+
+def code_change_bench(path, cycles=38, latency=4.2e-9, glitch=(), drop=(), invert=False, quiet=17.5e-9):
+    """Write a DIN burst and the lane output that follows it.
+
+    glitch adds a DOUT pulse (start, width) inside a high half-period, drop
+    removes the DOUT pulse launched by the DIN rising edge at each given time.
+    """
+    din_rise = 30e-9 + PERIOD * np.arange(cycles)
+    din_fall = din_rise + PERIOD / 2
+    out_rise, out_fall = din_rise + latency, din_fall + latency
+    for time in drop:
+        kept = np.abs(din_rise - time) > PERIOD / 4
+        out_rise, out_fall = out_rise[kept], out_fall[kept]
+    # A glitch inside a high half-period is a short low pulse.
+    out_fall = np.concatenate([out_fall, [start for start, _ in glitch]])
+    out_rise = np.concatenate([out_rise, [start + width for start, width in glitch]])
+    if invert:
+        out_rise, out_fall = out_fall, out_rise
+    stop = din_fall[-1] + quiet
+    signals = {
+        "v(din)": logic(din_rise, din_fall),
+        "v(dout)": logic(out_rise, out_fall, ramp=20e-12),
         "v(vdd_ip)": (np.array([0.0]), np.array([VDD])),
     }
     time, vectors = sample(signals, np.array([]), stop)

@@ -1,0 +1,142 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pfd_count.sch: tap sampler with its transition leg} -600 -560 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -560 -500 0 0 {name=p1 lab=D}
+C {devices/ipin.sym} -560 -470 0 0 {name=p2 lab=CK}
+C {devices/ipin.sym} -560 -440 0 0 {name=p3 lab=CKB}
+C {devices/ipin.sym} -560 -410 0 0 {name=p4 lab=PS}
+C {devices/ipin.sym} -560 -380 0 0 {name=p5 lab=PSB}
+C {devices/opin.sym} -560 -350 0 0 {name=p6 lab=S}
+C {devices/opin.sym} -560 -320 0 0 {name=p7 lab=SB}
+C {devices/iopin.sym} -560 -290 0 0 {name=p8 lab=SUM}
+C {devices/iopin.sym} -560 -260 0 0 {name=p9 lab=FOOT}
+C {devices/iopin.sym} -560 -230 0 0 {name=p10 lab=VDD}
+C {devices/iopin.sym} -560 -200 0 0 {name=p11 lab=VSS}
+T {Latch, transparent while CK is low, so it holds the taps as RREF rises} -600 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 0 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -280 -30 -280 -40 {lab=VDD}
+C {devices/lab_pin.sym} -280 -40 0 1 {name=l1 sig_type=std_logic lab=VDD}
+N -320 0 -340 0 {lab=D}
+C {devices/lab_pin.sym} -340 0 0 0 {name=l2 sig_type=std_logic lab=D}
+N -280 0 -260 0 {lab=VDD}
+C {devices/lab_pin.sym} -260 0 0 1 {name=l3 sig_type=std_logic lab=VDD}
+T {input pair: the tap load, as every dummy} -240 -30 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 100 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -280 30 -280 70 {}
+N -280 30 -320 30 {lab=x1}
+C {devices/lab_pin.sym} -320 30 0 0 {name=l4 sig_type=std_logic lab=x1}
+N -320 100 -340 100 {lab=CK}
+C {devices/lab_pin.sym} -340 100 0 0 {name=l5 sig_type=std_logic lab=CK}
+N -280 100 -260 100 {lab=VDD}
+C {devices/lab_pin.sym} -260 100 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -280 130 -280 170 {}
+N -280 130 -320 130 {lab=SB}
+C {devices/lab_pin.sym} -320 130 0 0 {name=l7 sig_type=std_logic lab=SB}
+N -320 200 -340 200 {lab=CKB}
+C {devices/lab_pin.sym} -340 200 0 0 {name=l8 sig_type=std_logic lab=CKB}
+N -280 200 -260 200 {lab=VSS}
+C {devices/lab_pin.sym} -260 200 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -280 230 -280 270 {}
+N -280 230 -320 230 {lab=x2}
+C {devices/lab_pin.sym} -320 230 0 0 {name=l10 sig_type=std_logic lab=x2}
+N -320 300 -340 300 {lab=D}
+C {devices/lab_pin.sym} -340 300 0 0 {name=l11 sig_type=std_logic lab=D}
+N -280 300 -260 300 {lab=VSS}
+C {devices/lab_pin.sym} -260 300 0 1 {name=l12 sig_type=std_logic lab=VSS}
+N -280 330 -280 340 {lab=VSS}
+C {devices/lab_pin.sym} -280 340 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 130 20 170 {}
+N -20 100 -40 100 {}
+N -40 100 -40 200 {}
+N -40 200 -20 200 {}
+N -40 150 -60 150 {lab=SB}
+C {devices/lab_pin.sym} -60 150 0 0 {name=l14 sig_type=std_logic lab=SB}
+N 20 150 60 150 {lab=S}
+C {devices/lab_pin.sym} 60 150 0 1 {name=l15 sig_type=std_logic lab=S}
+N 20 70 20 60 {lab=VDD}
+C {devices/lab_pin.sym} 20 60 0 1 {name=l16 sig_type=std_logic lab=VDD}
+N 20 100 40 100 {lab=VDD}
+C {devices/lab_pin.sym} 40 100 0 1 {name=l17 sig_type=std_logic lab=VDD}
+N 20 230 20 240 {lab=VSS}
+C {devices/lab_pin.sym} 20 240 0 1 {name=l18 sig_type=std_logic lab=VSS}
+N 20 200 40 200 {lab=VSS}
+C {devices/lab_pin.sym} 40 200 0 1 {name=l19 sig_type=std_logic lab=VSS}
+T {drives two leg gates} -40 250 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 320 -30 320 -40 {lab=VDD}
+C {devices/lab_pin.sym} 320 -40 0 1 {name=l20 sig_type=std_logic lab=VDD}
+N 280 0 260 0 {lab=S}
+C {devices/lab_pin.sym} 260 0 0 0 {name=l21 sig_type=std_logic lab=S}
+N 320 0 340 0 {lab=VDD}
+C {devices/lab_pin.sym} 340 0 0 1 {name=l22 sig_type=std_logic lab=VDD}
+T {weak keeper} 360 -30 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MP5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 320 30 320 70 {}
+N 320 30 280 30 {lab=x3}
+C {devices/lab_pin.sym} 280 30 0 0 {name=l23 sig_type=std_logic lab=x3}
+N 280 100 260 100 {lab=CKB}
+C {devices/lab_pin.sym} 260 100 0 0 {name=l24 sig_type=std_logic lab=CKB}
+N 320 100 340 100 {lab=VDD}
+C {devices/lab_pin.sym} 340 100 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MN5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 320 130 320 170 {}
+N 320 130 280 130 {lab=SB}
+C {devices/lab_pin.sym} 280 130 0 0 {name=l26 sig_type=std_logic lab=SB}
+N 280 200 260 200 {lab=CK}
+C {devices/lab_pin.sym} 260 200 0 0 {name=l27 sig_type=std_logic lab=CK}
+N 320 200 340 200 {lab=VSS}
+C {devices/lab_pin.sym} 340 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MN4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 320 230 320 270 {}
+N 320 230 280 230 {lab=x4}
+C {devices/lab_pin.sym} 280 230 0 0 {name=l29 sig_type=std_logic lab=x4}
+N 280 300 260 300 {lab=S}
+C {devices/lab_pin.sym} 260 300 0 0 {name=l30 sig_type=std_logic lab=S}
+N 320 300 340 300 {lab=VSS}
+C {devices/lab_pin.sym} 340 300 0 1 {name=l31 sig_type=std_logic lab=VSS}
+N 320 330 320 340 {lab=VSS}
+C {devices/lab_pin.sym} 320 340 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {Transition leg: one unit of current from SUM while S differs from the previous sample} -600 550 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 650 0 0 {name=MN6 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -280 620 -280 610 {lab=SUM}
+C {devices/lab_pin.sym} -280 610 0 1 {name=l33 sig_type=std_logic lab=SUM}
+N -320 650 -340 650 {lab=S}
+C {devices/lab_pin.sym} -340 650 0 0 {name=l34 sig_type=std_logic lab=S}
+N -280 650 -260 650 {lab=VSS}
+C {devices/lab_pin.sym} -260 650 0 1 {name=l35 sig_type=std_logic lab=VSS}
+T {long devices set the unit current} -240 620 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 750 0 0 {name=MN7 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -280 680 -280 720 {}
+N -280 680 -320 680 {lab=y1}
+C {devices/lab_pin.sym} -320 680 0 0 {name=l36 sig_type=std_logic lab=y1}
+N -320 750 -340 750 {lab=PSB}
+C {devices/lab_pin.sym} -340 750 0 0 {name=l37 sig_type=std_logic lab=PSB}
+N -280 750 -260 750 {lab=VSS}
+C {devices/lab_pin.sym} -260 750 0 1 {name=l38 sig_type=std_logic lab=VSS}
+N -280 780 -280 790 {lab=FOOT}
+C {devices/lab_pin.sym} -280 790 0 1 {name=l39 sig_type=std_logic lab=FOOT}
+C {sky130_fd_pr/nfet_01v8.sym} 100 650 0 0 {name=MN8 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 120 620 120 610 {lab=SUM}
+C {devices/lab_pin.sym} 120 610 0 1 {name=l40 sig_type=std_logic lab=SUM}
+N 80 650 60 650 {lab=SB}
+C {devices/lab_pin.sym} 60 650 0 0 {name=l41 sig_type=std_logic lab=SB}
+N 120 650 140 650 {lab=VSS}
+C {devices/lab_pin.sym} 140 650 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 750 0 0 {name=MN9 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 120 680 120 720 {}
+N 120 680 80 680 {lab=y2}
+C {devices/lab_pin.sym} 80 680 0 0 {name=l43 sig_type=std_logic lab=y2}
+N 80 750 60 750 {lab=PS}
+C {devices/lab_pin.sym} 60 750 0 0 {name=l44 sig_type=std_logic lab=PS}
+N 120 750 140 750 {lab=VSS}
+C {devices/lab_pin.sym} 140 750 0 1 {name=l45 sig_type=std_logic lab=VSS}
+N 120 780 120 790 {lab=FOOT}
+C {devices/lab_pin.sym} 120 790 0 1 {name=l46 sig_type=std_logic lab=FOOT}
