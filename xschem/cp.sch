@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {cp.sch: current-steering charge pump and ladder loop filter} -600 -600 0 0 0.5 0.5 {}
+T {Written by xschem/drawing/gen_cp.py. Edit the script and rerun it.} -600 -550 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -520 0 0 {name=p1 lab=UP}
 C {devices/ipin.sym} -560 -490 0 0 {name=p2 lab=UPB}
 C {devices/ipin.sym} -560 -460 0 0 {name=p3 lab=DN}

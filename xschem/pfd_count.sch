@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {pfd_count.sch: tap sampler with its transition leg} -600 -560 0 0 0.4 0.4 {}
+T {Written by xschem/drawing/gen_pfd.py. Edit the script and rerun it.} -600 -510 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -500 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -560 -470 0 0 {name=p2 lab=CK}
 C {devices/ipin.sym} -560 -440 0 0 {name=p3 lab=CKB}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {pfd_flop.sch: edge-triggered set flip-flop with asynchronous reset} -600 -500 0 0 0.4 0.4 {}
+T {Written by xschem/drawing/gen_pfd.py. Edit the script and rerun it.} -600 -450 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -420 0 0 {name=p1 lab=CK}
 C {devices/ipin.sym} -560 -390 0 0 {name=p2 lab=RB}
 C {devices/opin.sym} -560 -360 0 0 {name=p3 lab=Q}

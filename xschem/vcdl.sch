@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {vcdl.sch: delay line of lane cells, 12 taps and a dummy} -600 -900 0 0 0.5 0.5 {}
+T {Written by xschem/drawing/gen_vcdl.py. Edit the script and rerun it.} -600 -850 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -820 0 0 {name=p1 lab=REF}
 C {devices/ipin.sym} -560 -790 0 0 {name=p2 lab=VCTRL}
 C {devices/opin.sym} -560 -760 0 0 {name=p3 lab=REFB}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {vcdl_tap.sch: tap buffer of the delay line} -400 -300 0 0 0.4 0.4 {}
+T {Written by xschem/drawing/gen_vcdl.py. Edit the script and rerun it.} -400 -250 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -380 -220 0 0 {name=p1 lab=A}
 C {devices/opin.sym} -380 -190 0 0 {name=p2 lab=Y}
 C {devices/opin.sym} -380 -160 0 0 {name=p3 lab=YC}
