@@ -27,7 +27,8 @@ doc/crossed_corners.rst, and the notes on each design failure met while building
 
 ## Results
 
-RESULTS_PLACEHOLDER
+No clean-clone CI run of this revision is recorded yet. signoff/pending holds each row not met with its best
+figure so far, and names the bench and netlist behind it.
 
 ## Commands
 
