@@ -49,7 +49,8 @@ set vh = $&vhalf
 * here, so a 20 ps step is enough, and the locked run measures t_D again. A
 * step is held to 0.15 V, because the delay rises steeply below the lock point
 * and an open secant lands where no edge reaches tap 5 (0.4 V at fast_hot).
-* A converged search keeps its last point instead of dividing by zero.
+* A converged search keeps its last point instead of dividing by zero, and a
+* point within 0.3 ps of the target ends it.
 * Values live in variables, because each tran opens a new plot.
 set target = 526.3158e-12
 set va = 1.0
@@ -68,6 +69,9 @@ while $run lt 7
   meas tran b1 when v(p1)=$vh cross=1
   meas tran b5 when v(p5)=$vh cross=1
   let tb = (b5 - b1)/4
+  if abs(tb - $target) < 0.3e-12
+    break
+  end
   let vn = $vb
   if abs(tb - $ta) > 1e-15
     let vn = $vb + ($target - tb)*($vb - $va)/(tb - $ta)
@@ -91,7 +95,7 @@ end
 * The drawn lane is slower than the schematic one, so the falling data edge
 * at 11 ns needs the longer run.
 alter vc dc = $vb
-tran 2p 20n
+tran 5p 20n
 meas tran c1 when v(p1)=$vh cross=3
 meas tran c5 when v(p5)=$vh cross=3
 meas tran d1 when v(p1)=$vh cross=4

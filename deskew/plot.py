@@ -23,6 +23,8 @@ def options(argv):
     result.add_argument("-o", "--output", required=True, help="PNG file to write")
     result.add_argument("--period-ns", type=float, default=5)
     result.add_argument("--locked-ns", type=float, nargs=2, default=[360, 440])
+    result.add_argument("--run", default="signoff sim, schematic with the extracted vernier",
+                        help="the run and netlist named in the title")
     add_word(result)
     return result.parse_args(argv)
 
@@ -41,7 +43,8 @@ def main(argv=None):
     # loop filter
     upper.plot(time * 1e9, vectors["vctrl"], color="tab:blue", linewidth=0.8)
     upper.set_ylabel("VCTRL on C2 (V)")
-    upper.set_title(f"Lock at typical, code 15 against code 0, word {arguments.word}")
+    upper.set_title(f"Lock at typical, code 15 against code 0, word {arguments.word}\n{arguments.run}",
+                    fontsize=9)
     upper.grid(alpha=0.3)
 
     # relative delay, each edge direction

@@ -30,12 +30,13 @@ so, and its figure stands on the pending list.
      - fatal
      - dC is gate and junction load inside the delay cell, and the VCDL node is the same cell's node, so their
        ratio follows the MOS corner together.
-     - ``vernier_block`` (step over t_D at three corners); ``lock`` row step at every corner.
+     - ``vernier_step`` on the extracted vernier at three corners; ``vernier_block`` (schematic, ``make crossed``);
+       ``lock`` row step at every corner.
    * - R3
      - The uncontrolled delay t_0 of a two-inverter stage lowers the step by 7 to 9.5% at slow_cold.
      - serious
      - The VCDL stage is two lane cells, so t_0 enters the step and t_D alike; t_0 / t_cell is reported.
-     - ``vcdl_block`` (t_0 / t_cell); ``vernier_block`` ratio of step to t_D at three corners; ``lock`` row step.
+     - ``vcdl_block`` (t_0 / t_cell); ``vernier_step`` and ``vernier_block`` step against t_D; ``lock`` row step.
    * - R4
      - The modulator clocked from P11 leaves 1.39 ns for SEL, less than a real buffer and flop take.
      - fatal in silicon
@@ -61,7 +62,7 @@ so, and its figure stands on the pending list.
      - Power and supply rows fight over one supply; the lane budget had no margin.
      - serious
      - Two supply sources with the same square wave; power read from the IP's own source.
-     - ``lock`` rows power and supply; ``vernier_block`` lane power.
+     - ``lock`` rows power and supply; ``vernier_block`` lane power (``make crossed``).
    * - R9
      - Dither was budgeted at word 128 only; short code holds sample the pattern's phase.
      - serious
@@ -116,7 +117,7 @@ clock passes. The architecture was revised (revision 2), and no limit was eased.
      - Step over t_D spread 8.3% over the corners, from node context and a t_0 of 34 to 38% of t_D.
      - serious
      - The VCDL stage is two lane cells with the lane's node; t_0 / t_cell is reported.
-     - ``vernier_block`` step over t_D at three corners; ``step`` row.
+     - ``vernier_step`` (extracted) at three corners; ``vernier_block`` (schematic); ``step`` row.
    * - D3
      - The VCDL locked just above threshold, with a steep gain that doubled at fast_hot.
      - serious
@@ -183,7 +184,7 @@ Revision 2 was read by one reviewer working from the kit's model parameters and 
        node, so odd and even codes differ by up to 0.8 LSB.
      - fatal
      - A full-swing switch, and dC built to give equal charge to both edges.
-     - ``vernier_block`` steps of odd and even codes; ``linearity`` row.
+     - ``vernier_step`` cell-edge steps (extracted); ``vernier_block``; ``linearity`` row.
    * - E2
      - An odd number of inverting cells per VCDL stage puts taps 9 and 10 in opposite polarity and locks 25% short.
      - serious

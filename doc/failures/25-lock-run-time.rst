@@ -5,13 +5,13 @@ The lock bench runs with ``set xtrtol=7`` up to 350 ns and with trtol 1 from the
 1e-4 for the whole run. Each whole-circuit run has a budget of 25 CPU minutes. The timed runs at typical
 (schematic, word 192) are listed below.
 
-=================================  ===========  ==============  ==============  ===================
-Circuit                            MOS devices  0 to 350 ns     350 to 520 ns   Edge-to-edge noise
-=================================  ===========  ==============  ==============  ===================
-first cut, reltol 1e-4             about 1,800  19.8 min        15.2 min        0.10 ps
-first cut, reltol 3e-4             about 1,800  not split       not split       0.23 ps
-revised loop and lane, reltol 1e-4 about 2,130  19.0 min        20.3 min        0.09 ps
-=================================  ===========  ==============  ==============  ===================
+==================================  ===========  ==============  ==============  ===================
+Circuit                             MOS devices  0 to 350 ns     350 to 520 ns   Edge-to-edge noise
+==================================  ===========  ==============  ==============  ===================
+first cut, reltol 1e-4              about 1,800  19.8 min        15.2 min        0.10 ps
+first cut, reltol 3e-4              about 1,800  not split       not split       0.23 ps
+revised loop and lane, reltol 1e-4  about 2,130  19.0 min        20.3 min        0.09 ps
+==================================  ===========  ==============  ==============  ===================
 
 The first cut at reltol 3e-4 took 23.7 minutes in all. The edge-to-edge noise is the RMS second difference of the
 relative delay over the locked window divided by the square root of 6, worse edge.
