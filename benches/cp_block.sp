@@ -125,5 +125,6 @@ echo "preset_ns = $&preset_ns"
 echo "offset_ps_bottom = $&offset_ps_bottom"
 echo "offset_ps_top = $&offset_ps_top"
 echo "offset_ps_max = $&offset_ps_max"
+shell python3 $ROOT/deskew/cputime.py here
 .endc
 .end

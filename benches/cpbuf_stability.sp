@@ -56,5 +56,6 @@ let ugf_mhz = ugf_min / 1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
+shell python3 $ROOT/deskew/cputime.py here
 .endc
 .end

@@ -90,6 +90,7 @@ print clk_to_next_ns
 * margin to the select window of 2.5 ns - t_D at its shortest
 let window_margin_ns = 1.94 - clk_to_sel_ns
 print window_margin_ns
+shell python3 $ROOT/deskew/cputime.py here
 .endc
 
 .end

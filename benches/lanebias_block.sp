@@ -50,6 +50,7 @@ let rail_match_pct = 100*(tau_p_ns - tau_n_ns)/tau_n_ns
 print tau_n_ns
 print tau_p_ns
 print rail_match_pct
+shell python3 $ROOT/deskew/cputime.py here
 .endc
 
 .end

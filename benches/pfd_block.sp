@@ -150,5 +150,6 @@ echo "up_ps_for_100ps = $&up_ps_for_100ps"
 echo "net_fb_10_ps = $&net_fb_10"
 echo "net_ref_10_ps = $&net_ref_10"
 echo "gain_ok_10ps = $&gain_ok_10ps"
+shell python3 $ROOT/deskew/cputime.py here
 .endc
 .end

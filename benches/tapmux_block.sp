@@ -83,5 +83,6 @@ echo "rref_rise_ps = $&rref_rise_ps"
 echo "rref_fall_ps = $&rref_fall_ps"
 echo "tap9_minus_ref_ps = $&tap9_minus_ref_ps"
 echo "tap10_minus_ref_ps = $&tap10_minus_ref_ps"
+shell python3 $ROOT/deskew/cputime.py here
 .endc
 .end

@@ -82,6 +82,7 @@ while code < 16
   let code = code + 1
 end
 print errors
+shell python3 $ROOT/deskew/cputime.py here
 .endc
 
 .end

@@ -119,5 +119,6 @@ echo "gain_ps_per_mv = $&gain_ps_per_mv"
 echo "t0_over_tcell_pct = $&t0_over_tcell_pct"
 echo "lock_margin_bottom_v = $&lock_margin_bottom_v"
 echo "lock_margin_top_v = $&lock_margin_top_v"
+shell python3 $ROOT/deskew/cputime.py here
 .endc
 .end

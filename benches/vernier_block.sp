@@ -128,5 +128,6 @@ print ratio_fall_permil
 print vctrl_lock
 print lane_power_mw
 print lane0_ps
+shell python3 $ROOT/deskew/cputime.py here
 .endc
 .end

@@ -126,5 +126,6 @@ print step_fall_ps
 print cell_rise_step_ps
 print cell_fall_step_ps
 print step_ps
+shell python3 $ROOT/deskew/cputime.py here
 .endc
 .end

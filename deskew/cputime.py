@@ -79,6 +79,18 @@ def wall_minutes(log):
     return max(Path(log).stat().st_mtime - deck.stat().st_mtime, 0.0) / 60
 
 
+def summary_log(log):
+    """True for the log of a nested signoff run, such as a planted fault's.
+
+    Its simulations have run logs of their own in its run/ folder, which the sum
+    reads, so the summary itself carries no CPU time.
+    """
+    if Path(log).with_name("run.sp").exists():
+        return False
+    with open(log, errors="replace") as text:
+        return text.readline().startswith("signoff ")
+
+
 def total(folders):
     """Return [(log, minutes, source)] over every run.log under the folders.
 
@@ -90,6 +102,8 @@ def total(folders):
         if not logs:
             raise CpuError(f"no run.log under {folder}")
         for log in logs:
+            if summary_log(log):
+                continue
             minutes = log_minutes(log)
             rows.append((log, minutes, "cpu") if minutes is not None else (log, wall_minutes(log), "wall"))
     return rows

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+from pathlib import Path
 
 import pytest
 
@@ -104,3 +105,22 @@ def test_log_without_line_or_deck_fails(tmp_path, capsys):
     (folder / "run.log").write_text("no figures\n")
     assert cputime.main(["sum", str(tmp_path / "deskew")]) == 2
     assert "no run.sp" in capsys.readouterr().err
+
+
+def test_nested_signoff_log_is_read_through(tmp_path):
+    fault = tmp_path / "deskew" / "faults" / "slip"
+    (fault / "run" / "spec" / "startup" / "typical").mkdir(parents=True)
+    (fault / "run.log").write_text("signoff 1.6c: deskew (models, sky130); logs in run\nFAIL  spec\n")
+    inner = fault / "run" / "spec" / "startup" / "typical"
+    (inner / "run.sp").write_text("* deck\n")
+    (inner / "run.log").write_text("cpu_minutes = 4.5\n")
+    rows = cputime.total([tmp_path / "deskew"])
+    assert [(Path(log).parent.name, minutes) for log, minutes, _ in rows] == [("typical", 4.5)]
+
+
+def test_other_log_without_line_or_deck_still_fails(tmp_path):
+    folder = tmp_path / "deskew" / "faults" / "slip"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("ngspice-45 done\n")
+    with pytest.raises(cputime.CpuError):
+        cputime.total([tmp_path / "deskew"])

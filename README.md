@@ -27,8 +27,48 @@ doc/crossed_corners.rst, and the notes on each design failure met while building
 
 ## Results
 
-No clean-clone CI run of this revision is recorded yet. signoff/pending holds each row not met with its best
-figure so far, and names the bench and netlist behind it.
+The rows of the specification below come from one clean-clone run of `.ci/run` on this revision (WORD = 64),
+beside a copy of the shared folder, with an empty HOME on the 8-core machine. The whole-circuit rows ran on the
+schematic netlists, with the lanes' vernier from its schematic, and vernier_step ran on the extracted layout of
+the vernier core. No figure comes from the model, which is not built yet.
+
+| Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| function_typical | mean step at typical (ps) | 9.5 to 10.5, typical only | 10.261 |  |  | met |
+| function_corners | period ratio from the tap spacing | 0.98 to 1.02 | 0.9971 | 1.0107 | 0.9998 | met |
+| lock | lock time from EN (ns) | at most 500 | 332.0 | 274.6 | 161.9 | met |
+| step | mean step, worse edge (ps) | 9.5 to 10.5 | 10.261 | 10.295 | 10.211 | met |
+| supply | shift under the 50 mV square wave (ps) | at most 6 | 3.49 | 3.00 | 2.77 | met |
+| dither | full-code peak to peak after lock (ps) | at most 2 | 2.43 | 2.80 | 0.60 | open |
+| power | IP supply, locked (mW) | at most 3, typical only | 3.247 |  |  | open |
+| stability | overshoot of the full-code delay (%) | at most 10 | 11.55 | 3.15 | 7.32 | open |
+| startup | period ratio from an empty filter, EN high | 0.98 to 1.02 | 0.4916 | 1.0166 | 0.9957 | open |
+| linearity | largest DNL, 8 fixed-seed samples (LSB) | at most 0.5 | 0.051 to 0.089, all monotonic |  |  | met |
+| vernier_step | step of the extracted vernier at t_D = 5 ns / 9.5 (ps) | 9.5 to 10.5 | 9.875 | 9.579 | 9.660 | met |
+| agreement | model against transistors (ps) | at most 1 | not built |  |  | open |
+| logic rows | modulator bench, setup, hold, route |  | not built |  |  | open |
+
+The lock bench runs at reltol 3e-4, and its edge-to-edge noise (0.21, 0.11 and 0.13 ps at the three corners) is
+part of the dither figure. Step sigma over the 8 linearity samples reads 0.30 to 0.48 ps, and the LSB 10.16 to
+10.40 ps. The planted start-up fault cannot be judged yet, because the clean design misses the startup row at typical. The
+planted layout fault is caught by LVS, and signoff/vernier.toml ends SIGNOFF PASS: zero DRC errors in Magic's full
+rules and KLayout's deck, LVS matched (234 devices, 21 ports), 836 fF of extracted wiring, 7,004 um2.
+
+`signoff run` runs only the benches that a row uses. The block benches (vcdl_block, pfd_block, cp_block,
+cpbuf_stability, tapmux_block, dsm_cosim, thermo_block, lanebias_block) and code_change are therefore not run in CI.
+They run with `signoff sim signoff/deskew.toml BENCH --corner C`, and at the crossed corners with `make crossed`
+(doc/crossed_corners.rst). The rows not met, and the project's own figures not met, are in signoff/pending.
+
+The clean-clone run took 34.5 minutes of wall time (2,067 s) and at most 159.9 CPU minutes of simulation, summed
+from the 20 run logs by `make cputime`, where three vernier_step logs had no CPU line and count their wall time. The
+vernier's DRC, LVS and extraction took 14 s more. A 2-core machine needs about 80 minutes for the simulations.
+That run ended SIGNOFF FAIL for signoff/deskew.toml because the pending list still named rows that it met
+(function_corners, lock, supply) and lacked power, stability, startup and the start-up fault; the list was then
+set from its figures. The CPU sum failed to read the start-up fault's own summary log, which `make cputime` now
+reads through; the sum above is from that fixed command on the same run's logs.
+
+The plots are doc/plots/lock_typical.png (the lock at typical from the same run) and doc/plots/vernier_layout.png
+(the left end of the drawn vernier row).
 
 ## Commands
 
