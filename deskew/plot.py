@@ -23,7 +23,7 @@ def options(argv):
     result.add_argument("-o", "--output", required=True, help="PNG file to write")
     result.add_argument("--period-ns", type=float, default=5)
     result.add_argument("--locked-ns", type=float, nargs=2, default=[360, 440])
-    result.add_argument("--run", default="signoff sim, schematic with the extracted vernier",
+    result.add_argument("--run", default="signoff sim, schematic netlists",
                         help="the run and netlist named in the title")
     add_word(result)
     return result.parse_args(argv)
