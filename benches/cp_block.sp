@@ -59,6 +59,9 @@ tran 10p 300n 0 20p
 * ---------------------------------------------------------------- currents per level
 * Each meas result is cleared first, because a failed meas would keep the
 * previous level's value.
+* UP and DN are read against the idle pump at the same level. Below its
+* release near 0.55 V the start path feeds C1 with or without a pulse, and
+* that current belongs to neither source. The idle figure still shows it.
 let iup = vector(5)
 let idn = vector(5)
 let ioff = vector(5)
@@ -84,8 +87,8 @@ while k lt 5
   meas tran q_main integ i(vlk1) from=$&a to=$&b > /dev/null
   meas tran q_out integ i(vlko) from=$&a to=$&b > /dev/null
   let qlock[k] = (q_main + q_out) / 4
-  let iup[k] = up_avg * 1e6
-  let idn[k] = -dn_avg * 1e6
+  let iup[k] = (up_avg - off_avg) * 1e6
+  let idn[k] = (off_avg - dn_avg) * 1e6
   let ioff[k] = abs(off_avg) * 1e9
   let k = k + 1
 end

@@ -142,6 +142,30 @@ meas tran up_mean_f avg v(up) from=25n to=40n > /dev/null
 let fundamental_up_share = up_mean_f / v(vdd)[0]
 echo "fundamental_up_share = $&fundamental_up_share"
 
+* Taps at 1.1 times the fundamental: P9 is sampled just after its edge, two
+* transitions show, and nothing may be forced.
+alterparam tap_delay = 0.5789474n
+reset
+tran 5p 40n 0 10p
+meas tran up_mean_n avg v(up) from=25n to=40n > /dev/null
+let near_up_share = up_mean_n / v(vdd)[0]
+echo "near_up_share = $&near_up_share"
+
+* ---------------------------------------------------------------- edge skip
+* Taps at half the fundamental stage delay and FB half a period after RREF, so
+* FB leads as much as it lags. Once the skip has passed one RREF edge, each FB
+* edge must pair with the next RREF edge, and DN must carry the long pulses.
+alterparam tap_delay = 0.2631579n
+alterparam skew = 2.5n
+reset
+tran 5p 40n 0 10p
+meas tran up_mean_s avg v(up) from=25n to=40n > /dev/null
+meas tran dn_mean_s avg v(dn) from=25n to=40n > /dev/null
+let short_up_share = up_mean_s / v(vdd)[0]
+let short_dn_share = dn_mean_s / v(vdd)[0]
+echo "short_up_share = $&short_up_share"
+echo "short_dn_share = $&short_dn_share"
+
 * ---------------------------------------------------------------- figures
 echo "reset_ps = $&reset_ps"
 echo "offset_ps = $&offset_ps"

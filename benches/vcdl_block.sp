@@ -41,8 +41,8 @@ let vtop = $vt
 * edges after 20 ns, each read from one edge to the next edge of the later tap,
 * so it holds for any t_D under one period. VCTRL = 0 shows the floor current
 * alone; where it carries no edge the figure reads far above a period. The cell
-* current is two thirds of the idle supply current, because the three generator
-* branches carry half of it each.
+* current is the idle supply current over 1.125, because the VBN and VBP branches
+* carry half of it each and the control branch a quarter of that.
 setplot const
 let points = 9
 let vset = vector(10)
@@ -58,7 +58,7 @@ while k le points
   let vset[k] = value
   alter vc dc = $&value
   op
-  let ibias[k] = -i(vdd)/1.5
+  let ibias[k] = -i(vdd)/1.125
   tran 10p 40n
   let sum = 0
   foreach pair 1 9

@@ -5,6 +5,7 @@
 
 * The vernier comes from the sign-off configuration (extracted layout). The
 * delay line, tap selector, decoder and lane bias stay schematic.
+.include $ROOT/benches/word.inc
 .include $ROOT/build/xschem/vcdl.spice
 .include $ROOT/build/xschem/tapmux.spice
 .include $ROOT/build/xschem/thermo.spice
@@ -14,6 +15,7 @@
 * ---------------------------------------------------------------- supplies
 Vdd vdd   0 {vdd}
 Vc  vctrl 0 0.9
+Vw  wordv 0 {word}
 
 * ---------------------------------------------------------------- reference and data
 * 50 ohm sources with 50 ps edges at 200 MHz. Data starts at 8.5 ns, after
@@ -38,21 +40,23 @@ Vdff dff 0 0
 
 .control
 set num_threads=1
-save v(vdd) v(p1) v(p5) v(outf) v(outz)
+save v(vdd) v(wordv) v(p1) v(p5) v(outf) v(outz)
 
 op
 let vhalf = v(vdd)/2
 set vh = $&vhalf
 
 * ---------------------------------------------------------------- VCTRL search
-* Secant search for t_D = 5 ns / 9.5 in eight runs of 12 ns. The lanes are idle
+* Secant search for the locked stage delay, t_D = 5 ns / (9 + word / 256),
+* in eight runs of 12 ns. The lanes are idle
 * here, so a 20 ps step is enough, and the locked run measures t_D again. A
 * step is held to 0.15 V, because the delay rises steeply below the lock point
 * and an open secant lands where no edge reaches tap 5 (0.4 V at fast_hot).
 * A converged search keeps its last point instead of dividing by zero, and a
 * point within 0.3 ps of the target ends it.
 * Values live in variables, because each tran opens a new plot.
-set target = 526.3158e-12
+let locked_td = 5e-9 / (9 + v(wordv) / 256)
+set target = $&locked_td
 set va = 1.0
 set vb = 0.8
 alter vc dc = $va

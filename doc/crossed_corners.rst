@@ -25,6 +25,18 @@ generators committed beside the sheets they write" (revision 2 cell, loop and la
 CI changes that followed it, which do not touch these benches. The vernier_block figures are read at t_D = 5 ns /
 9.5.
 
+The first run of pfd_block forced UP for 62% of the time at ss_hot with the line at the fundamental, and lost the
+DN pulse at ff_cold_low, because the harmonic count was read while the samplers were still settling after the RREF
+edge. With the count registered as RREF falls (failure note "Start-up stuck with the line near half a period"),
+pfd_block was rerun at those two corners with ``signoff sim benches/crossed.toml pfd_block``, and its ss_hot and
+ff_cold_low columns come from that run, on the schematic. It also gained the edge-skip case, which the other two
+corners have not run.
+
+The cp_block row was rerun alone on the same schematic netlists, once at each corner with ``signoff sim
+benches/crossed.toml cp_block``, after the bench came to read each pulse's current against the idle pump
+(failure note "Start path read as DN current at the bottom of the window"). The ss_hot figure did not change. DC operating points of the pump put the
+worst mismatch at the top of the window at all four corners, where the UP source is short of headroom.
+
 .. list-table::
    :header-rows: 1
 
@@ -54,20 +66,25 @@ CI changes that followed it, which do not touch these benches. The vernier_block
      - 9.48 / 9.48
      - 9.77 / 9.67
    * - pfd_block: UP share at the fundamental
-     - 0.620 (fails)
-     - not measured
+     - 0.126
+     - 0.086
      - 0.133
      - 0.063
    * - pfd_block: in-phase offset (ps)
-     - not measured
-     - not measured
+     - -5.78
+     - +6.67
      - -3.79
      - +5.56
+   * - pfd_block: DN share, line at half the fundamental
+     - 0.624
+     - 0.585
+     - not run
+     - not run
    * - cp_block: worst UP / DN mismatch over the window (%)
      - 4.4
-     - 397 (fails)
-     - 1197 (fails)
-     - 162 (fails)
+     - 7.5
+     - 8.3
+     - 7.6
    * - cpbuf_stability: phase margin (degrees)
      - 83.6
      - 82.6
@@ -97,16 +114,12 @@ CI changes that followed it, which do not touch these benches. The vernier_block
 3. Failures
 ===========
 
-Three blocks stop working or miss a figure at a crossed corner. Each stands in signoff/pending.
+One block misses a figure at a crossed corner, and it stands in signoff/pending.
 
-- At ss_hot the phase detector's harmonic block forces UP for 62% of the time with the line at the fundamental,
-  against 13% at ss_cold_rc_low, and the detector's own pulses are not seen. At ff_cold_low the DN pulse is not
-  seen. The cause has not been found yet.
-- cp_block reads a DN current below zero at the bottom of the lock window at ff_cold_low, ss_cold_rc_low and
-  ff_hot_rc_high. The bench sweeps VCTRL with a source, while the pump's current now follows a replica of the
-  VCDL's bias on VCTRL, so at the window bottom the replica is near cut-off. Whether the pump or the bench is at
-  fault has not been found yet.
 - The uncontrolled part of the cell delay reaches 34% of t_cell at ss_hot, against 10%, as at slow_cold.
 
 The vernier's step over t_D stays within 9.43 to 9.77 ps at t_D = 526 ps, the dump-node follower keeps more than
-82 degrees of phase margin, and the selector, modulator, decoder and lane filter work at all four corners.
+82 degrees of phase margin, and the selector, modulator, decoder and lane filter work at all four corners. The
+pump's start path still feeds 23.6 to 25.4 uA into C1 at VCTRL = 0.5 V at ff_cold_low, ss_cold_rc_low and
+ff_hot_rc_high, because it releases only between 0.50 and 0.575 V. The loop passes there only while it starts,
+and the start path must stay on that far, since the line carries no clock at 0.5 V at ss_cold_rc_low.

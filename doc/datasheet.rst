@@ -59,9 +59,13 @@ phase detector and the modulator are held in reset. EN is synchronised by two fl
 releases the loop just after a reference edge, so the first edge that the detector sees is the early feedback edge
 of the same launch. EN must stay low for at least 100 ns after VDD is valid.
 
-The phase detector also samples taps P1 to P9 on every reference edge. A line longer than one period shows more
-than two transitions among the nine samples, and the detector then forces UP until the line is short enough. The
-loop therefore reaches the fundamental from the longest-delay state too.
+The phase detector also samples taps P1 to P9 on every reference edge. A line of about one period shows at most one
+run of high samples. A second run (three transitions or more) means a harmonic, and the detector then forces UP for
+the next period, and again each period until the line is short enough. A line shorter than two thirds of a period
+shows P3, P5 and P7 low as the reference rises and P5 high as it falls. The detector then ignores one reference
+edge, so that each feedback edge is compared with the reference edge after it, which is the pairing of the
+fundamental lock. The loop therefore reaches the fundamental from the longest-delay state and from a line that
+has run past it.
 
 3.3 Loss of REF
 ---------------
@@ -102,8 +106,8 @@ Item                   Reference design                 This IP                 
 =====================  ===============================  ======================================  ===========================================
 Process and supply     0.13 um, 1.2 V                   SKY130 1.8 V devices, 1.62 to 1.98 V    target kit and the link's supply range
 Gates                  faster 0.13 um gates             slower 1.8 V gates, t_D near 526 ps     fewer stages fit in one 5 ns period
-VCDL                   15 stages, taps 7 to 13          pre-stage, 12 stages of two cells and   longer stages; an even cell count keeps
-                                                        a dummy; taps 9 and 10                  taps 9 and 10 in one polarity
+VCDL                   15 stages, taps 7 to 13          pre-stage, 11 stages of two cells, the  longer stages; an even cell count keeps
+                                                        last only a load; taps 9 and 10         taps 9 and 10 in one polarity
 Quantiser              2-bit, four tap groups, 10-bit   1-bit between two fixed taps, 8-bit     one step value, not a calibration range; the
                        word, LFSR dither                word on a grid of 16                    two-tap switch leaves a wide glitch-free window
 Delay cells            digitally controlled, SAR        current-starved, slaved to the locked   no calibration run; the step follows the loop
@@ -137,6 +141,17 @@ the start never resets it.
 The lock bench runs with a tight relative tolerance, and with the co-simulation's forced trtol of 1 only from just
 before its locked window. With the default tolerance the modulator's events leave about 1.5 ps of edge-to-edge
 noise on the relative delay, which would read as dither. The bench prints its edge-to-edge noise as a figure.
+
+6.4 Vernier layout
+------------------
+
+The vernier is drawn in one row, with a dummy cell at each end and every device in one orientation. The lead-in
+cell stands alone, and the other cells come in pairs, stages 1 and 2 up to stage 15 with the lead-out cell. The two
+cells of a pair share one load block. Half of the first stage's load units stand at each end of the block and the
+second stage's units in its middle, with a dC slot on either side of them. The N dC units sit in stage order and
+the P units crossed, so each stage's load units and dC pair have their centroid at the middle of the block. A
+gradient along the row therefore moves the two stages of a pair, whose cells switch on opposite edges, alike. The
+bias and supply rails run the length of the row.
 
 7. Verification Status
 ======================

@@ -1,5 +1,5 @@
 # ============================================================================
-# vernier.tcl: vernier core layout, 15 stages in one row
+# vernier.tcl: vernier core layout, 15 stages interleaved in pairs
 # ============================================================================
 
 # ---------------------------------------------------------------- device sizes
@@ -28,11 +28,14 @@ array set size {
 }
 
 # ---------------------------------------------------------------- floor plan
-set strip   0.29
-set gap     0.60
-set dcgap   0.40
-set pitch   0.60
-set railN   {0.00 0.60}
+# A comb bar stands 0.34 um off its diffusion, so that a strap's contact on
+# the bar clears the li of the strips below it (li.3).
+set strip    0.29
+set gap      0.60
+set dcgap    0.40
+set pitch    0.60
+set standoff 0.34
+set railN    {0.00 0.60}
 
 proc fingerw {name} {
     lassign $::size($name) l w nf
@@ -42,11 +45,13 @@ proc gates {name} {
     lassign $::size($name) l w nf units
     return [expr {$nf * $units}]
 }
-proc span {name} {
+proc span {name {count {}}} {
     lassign $::size($name) l
-    return [expr {[gates $name] * ($l + $::strip) + $::strip}]
+    if {$count eq ""} {set count [gates $name]}
+    return [expr {$count * ($l + $::strip) + $::strip}]
 }
 proc max {args} {tcl::mathfunc::max {*}$args}
+proc min {args} {tcl::mathfunc::min {*}$args}
 proc sideof {name} {
     expr {$name eq "MPS" || [string index $name end] eq "P" ? "p" : "n"}
 }
@@ -62,8 +67,9 @@ foreach name [array names size] {
 }
 set yN [expr {[lindex $railN 1] + 0.6 + $tallN}]
 
-# Channel rows between the two bands, bottom to top
-set rows {SN GN VBNF SB S C0 C1 T VBPF GP SP}
+# Channel rows between the two bands, bottom to top. The P dC units of a pair
+# are crossed, so the first stage's S runs on SX past the second stage's unit.
+set rows {SN GN VBNF SB S SX C0 C1 T VBPF GP SP}
 set y [expr {$yN + 0.5}]
 foreach row $rows {
     set row_y($row) $y
@@ -73,39 +79,65 @@ set yP [expr {$y - $pitch + 0.5}]
 
 # Gate bars of the signal path sit next to their diffusion, so that no gate
 # line of a node crosses the channel.
-set row_y(NB) [expr {$yN + 0.3}]
-set row_y(PB) [expr {$yP - 0.3}]
+set row_y(NB) [expr {$yN + $standoff}]
+set row_y(PB) [expr {$yP - $standoff}]
 
 set topP [expr {$yP + $tallP}]
 set railP [list [expr {$topP + 0.4}] [expr {$topP + 1.0}]]
 
-# Slots of a column: n device, p device, left edge
+# Slots of a cell: n device, p device
 set slots {
     {MBN MBP}
     {MSN MSP}
     {MNS MPS}
     {MN  MP}
     {MYN MYP}
-    {MLN MLP}
 }
-proc loadspan {n} {
-    lassign $::size($n) l w nf units
-    set dc [max [span MCN] [span MCP]]
-    return [expr {$units * ($l + $::strip) + 2 * $::strip + $::dcgap * 2 + $dc}]
-}
-set x 0
 foreach slot $slots {
     lassign $slot n p
-    set x [expr {$x + $gap}]
-    lappend slotx $x
-    if {$n eq "MLN"} {
-        set width [max [loadspan MLN] [loadspan MLP]]
-    } else {
-        set width [max [span $n] [span $p]]
-    }
-    set x [expr {$x + $width}]
+    lappend slotw [max [span $n] [span $p]]
 }
-set colw $x
+
+# Slot left edges of a cell from x with its slots in the given order, then
+# its right end
+proc slotsat {x order} {
+    foreach i $order {
+        set x [expr {$x + $::gap}]
+        set at($i) $x
+        set x [expr {$x + [lindex $::slotw $i]}]
+    }
+    return [list $at(0) $at(1) $at(2) $at(3) $at(4) $x]
+}
+
+# Load block of m stages from x. A pair's block holds, left to right, half
+# the first stage's units, a dC slot, the second stage's units, a dC slot and
+# the first stage's other half (ABBA). The N dC units sit in stage order and
+# the P ones crossed, so both stages' loads and dC share the block's centre.
+# Returns the parts (kind, N and P owner, units, left edge, width) and the
+# right end.
+proc blockplan {x m} {
+    lassign $::size(MLN) l w nf units
+    set half [expr {($units + 1) / 2}]
+    set rest [expr {$units - $half}]
+    if {$m == 1} {
+        set plan [list [list units 0 0 $half] {dc 0 0 1} [list units 0 0 $rest]]
+    } else {
+        set plan [list [list units 0 0 $half] {dc 0 1 1} [list units 1 1 $units] {dc 1 0 1} [list units 0 0 $rest]]
+    }
+    set parts {}
+    foreach part $plan {
+        lassign $part kind n p count
+        if {$count == 0} continue
+        if {$kind eq "dc"} {
+            set width [max [span MCN] [span MCP]]
+        } else {
+            set width [max [span MLN $count] [span MLP $count]]
+        }
+        lappend parts [list $kind $n $p $count $x $width]
+        set x [expr {$x + $width + $::dcgap}]
+    }
+    return [list $parts [expr {$x - $::dcgap}]]
+}
 
 # ---------------------------------------------------------------- drawing helpers
 proc um {v} {return [format %.3fum [expr {round($v * 200) / 200.0}]]}
@@ -164,8 +196,9 @@ proc contact {net x y {metal 1}} {
     m1 $net [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
-# One diffusion with its gates, left edge x. Returns strip centres and gate
-# edges. The n band hangs from yN and the p band stands on yP.
+# One diffusion with its gates, left edge x. Returns its side, strip centres,
+# gate edges and diffusion bottom and top. The n band hangs from yN and the p
+# band stands on yP.
 proc device {name x {units {}}} {
     lassign $::size($name) l w nf count
     if {$units ne ""} {set count $units}
@@ -179,7 +212,7 @@ proc device {name x {units {}}} {
         set y0 $::yP; set y1 [expr {$::yP + $fw}]
         set diff pdiff; set cont pdc
     }
-    set len [expr {$n * ($l + $::strip) + $::strip}]
+    set len [span $name $n]
     rect $diff $x $y0 [expr {$x + $len}] $y1
     set strips {}
     set edges {}
@@ -197,7 +230,7 @@ proc device {name x {units {}}} {
             lappend edges [list $gx [expr {$gx + $l}]]
         }
     }
-    return [list $side $strips $edges]
+    return [list $side $strips $edges $y0 $y1]
 }
 
 # Strip to its rail
@@ -211,16 +244,18 @@ proc torail {side x} {
 
 # Gates to a bar on a row, the bar to a contact at x
 proc gatebar {device row x} {
-    lassign $device side strips edges
+    lassign $device side strips edges y0 y1
     set y $::row_y($row)
-    set end [expr {$side eq "n" ? $::yN : $::yP}]
+    set end [expr {$y > $y1 ? $y1 : $y0}]
+    set left $x
     set right $x
     foreach edge $edges {
         lassign $edge g0 g1
-        rect poly $g0 [expr {min($y, $end)}] $g1 [expr {max($y, $end)}]
+        rect poly $g0 [min $y $end] $g1 [max $y $end]
+        set left [min $left $g0]
         set right [max $right $g1]
     }
-    rect poly $x [expr {$y - 0.1}] $right [expr {$y + 0.1}]
+    rect poly $left [expr {$y - 0.1}] $right [expr {$y + 0.1}]
 }
 
 # Devices of one slot, with their strips joined by net
@@ -241,14 +276,15 @@ proc pair {n p x nets} {
 }
 
 # ---------------------------------------------------------------- cells
-# Every column is drawn alike and in one orientation, so odd and even stages
-# (falling and rising cell edges) alternate along the row. The chain position
-# p of a column sets the track row of its output (C0, C1).
+# Every device is drawn in one orientation. A cell takes its slot edges, its
+# chain position p (which sets the track row of its output, C0 or C1) and the
+# track row of its S. It returns what its load block needs: SB, S, the S row,
+# the right edge of its tap inverter's gate, and its node with the node's row.
 proc chainrow {p} {return [expr {$p % 2 ? "C1" : "C0"}]}
 
-proc column {kind x0 index p} {
-    global slotx gap row_y
-    foreach i {0 1 2 3 4 5} {set sx($i) [expr {$x0 + [lindex $slotx $i]}]}
+proc cell {kind index at p srow} {
+    global gap row_y
+    foreach i {0 1 2 3 4} value $at {set sx($i) $value}
     set pad [expr {$gap / 2.0}]
     set A  A$p
     set Y  A[expr {$p + 1}]
@@ -258,7 +294,7 @@ proc column {kind x0 index p} {
     set S  S$index
 
     if {$kind eq "dummy"} {
-        foreach i {0 1 2 3 4} slot [lrange $::slots 0 4] {
+        foreach i {0 1 2 3 4} slot $::slots {
             lassign $slot nname pname
             foreach d [list [device $nname $sx($i)] [device $pname $sx($i)]] row {NB PB} {
                 lassign $d side strips
@@ -266,8 +302,7 @@ proc column {kind x0 index p} {
                 dummygate $d $row [expr {$sx($i) - $pad}]
             }
         }
-        loads $sx(5) dummy
-        return
+        return dummy
     }
 
     # select drivers
@@ -278,7 +313,7 @@ proc column {kind x0 index p} {
         riser T$index [expr {$sx(0) - $pad}] T
         reach T$index [expr {$sx(1) + 0.5}]
 
-        lassign [pair MSN MSP $sx(1) [list [list VSS [list $S S]] [list VDD [list $S S]]]] dn dp
+        lassign [pair MSN MSP $sx(1) [list [list VSS [list $S $srow]] [list VDD [list $S $srow]]]] dn dp
         gatebar $dn GN [expr {$sx(1) - $pad}]
         gatebar $dp GN [expr {$sx(1) - $pad}]
         riser $SB [expr {$sx(1) - $pad}] SB
@@ -319,22 +354,18 @@ proc column {kind x0 index p} {
     joined $Y [expr {$sx(4) - $pad}] $yrow
     set comb [lindex $dn 2 0 1]
 
-    # node load and dC; lead and last hold dC out, S low and SB high
+    # lead and last hold dC out, S low and SB high
     if {$kind ne "stage"} {
         set SB HOLD$index
         set S  DROP$index
-    }
-    loads $sx(5) [list $SB $S] $comb
-    if {$kind ne "stage"} {
         set up [expr {$sx(0) + 0.365}]
         set dn [expr {$sx(1) + 0.365}]
-        reach $SB $up
         hook $SB SB $up
         m1 $SB [expr {$up - 0.115}] $row_y(SB) [expr {$up + 0.115}] [lindex $::railP 0]
-        reach $S $dn
-        hook $S S $dn
-        m1 $S [expr {$dn - 0.115}] [lindex $::railN 1] [expr {$dn + 0.115}] $row_y(S)
+        hook $S $srow $dn
+        m1 $S [expr {$dn - 0.115}] [lindex $::railN 1] [expr {$dn + 0.115}] $row_y($srow)
     }
+    return [list $SB $S $srow $comb $Y $yrow]
 }
 
 # A contact on the gate row and its stub to the net's track
@@ -367,42 +398,80 @@ proc dummygate {device row x} {
     }
 }
 
-# Node-load units split either side of dC, so dC sits at their centroid
-proc loads {x nets {comb {}}} {
-    lassign $::size(MLN) l w nf units
-    set left [expr {($units + 1) / 2}]
-    set right [expr {$units - $left}]
-    set xd [expr {$x + $left * ($l + $::strip) + $::strip + $::dcgap}]
-    set xr [expr {$xd + [max [span MCN] [span MCP]] + $::dcgap}]
-    set parts {}
+# Node loads and dC of one or two stages, laid out by blockplan. Each run of
+# one stage's gates in a band shares a poly bar. The run at the block's left
+# end comes from the first stage's tap inverter, and every other run is
+# strapped across the channel to the stage's node: from the middle of its
+# units for the first stage, and from their right end, next to its own cell,
+# for the second.
+proc loads {x members} {
+    lassign [blockplan $x [llength $members]] parts
+    set drawn {}
     foreach side {N P} {
-        lappend parts [device ML$side $x $left] rail
-        lappend parts [device MC$side $xd] dc
-        if {$right > 0} {lappend parts [device ML$side $xr $right] rail}
+        set k 0
+        foreach part $parts {
+            lassign $part kind n p count at width
+            set owner [expr {$side eq "N" ? $n : $p}]
+            set name [expr {$kind eq "dc" ? "MC$side" : "ML$side"}]
+            if {$kind eq "dc"} {set count {}}
+            set d [device $name [expr {$at + ($width - [span $name $count]) / 2.0}] $count]
+            lappend drawn $d $kind $owner $k
+            incr k
+        }
     }
-    foreach {d role} $parts {
+
+    foreach {d kind owner k} $drawn {
         lassign $d side strips
         foreach s $strips {
-            if {$role eq "rail" || $nets eq "dummy"} {
+            if {$kind eq "units" || $members eq "dummy"} {
                 torail $side $s
             } else {
-                set net [expr {$side eq "n" ? [lindex $nets 0] : [lindex $nets 1]}]
-                set row [expr {$side eq "n" ? "SB" : "S"}]
-                stub $net $side $s $row
+                lassign [lindex $members $owner] SB S srow
+                if {$side eq "n"} {stub $SB n $s SB} else {stub $S p $s $srow}
             }
         }
     }
-    if {$nets eq "dummy"} {
-        foreach {d role} $parts {
+    if {$members eq "dummy"} {
+        foreach {d kind owner k} $drawn {
             lassign $d side
             dummygate $d [expr {$side eq "n" ? "NB" : "PB"}] [expr {$x - $::gap / 2.0}]
         }
         return
     }
-    # one comb of poly a band ties every unit to the node
-    foreach {d role} $parts {
-        lassign $d side
-        gatebar $d [expr {$side eq "n" ? "NB" : "PB"}] $comb
+
+    # runs of one stage's gates in a band
+    set runs {}
+    foreach {d kind owner k} $drawn {
+        lassign [lindex $runs end] side holder
+        if {$runs eq "" || [lindex $d 0] ne $side || $owner != $holder} {
+            lappend runs [list [lindex $d 0] $owner $k {} [lindex $d 3] [lindex $d 4] {}]
+        }
+        set run [lindex $runs end]
+        lset run 3 [concat [lindex $run 3] [lindex $d 2]]
+        if {$kind eq "units"} {
+            lassign [lindex $parts $k] kind n p count at width
+            set middle [expr {$at + $width / 2.0}]
+            set end [expr {$middle + ([span MLN $count] - $::strip) / 2.0}]
+            lset run 6 [expr {$owner == 0 ? $middle : $end}]
+        }
+        lset runs end $run
+    }
+
+    # each run to the tap or to a strap
+    set straps {}
+    foreach run $runs {
+        lassign $run side owner first edges y0 y1 strap
+        if {$first == 0 && $owner == 0} {
+            set to [lindex $members 0 3]
+        } else {
+            set to $strap
+            dict set straps $strap $owner
+        }
+        gatebar [list $side {} $edges $y0 $y1] [expr {$side eq "n" ? "NB" : "PB"}] $to
+    }
+    dict for {strap owner} $straps {
+        lassign [lindex $members $owner] SB S srow comb Y yrow
+        joined $Y $strap $yrow
     }
 }
 
@@ -417,22 +486,47 @@ proc buffer {n p x in out outrow} {
     return [expr {$x + $gap + [max [span $n] [span $p]]}]
 }
 
+# One cell and its own load block
+proc single {kind index x p} {
+    set at [slotsat $x {0 1 2 3 4}]
+    set block [expr {[lindex $at 5] + $::gap}]
+    loads $block [list [cell $kind $index [lrange $at 0 4] $p S]]
+    return [lindex [blockplan $block 1] end]
+}
+
+# Two stages about one shared load block. The second cell is mirrored but
+# for its inverter, which stays next to the block to keep the first node short.
+proc twin {first second x p} {
+    set at [slotsat $x {0 1 2 3 4}]
+    set block [expr {[lindex $at 5] + $::gap}]
+    set mirror [slotsat [lindex [blockplan $block 2] end] {3 4 2 1 0}]
+    set a [cell {*}$first [lrange $at 0 4] $p SX]
+    set b [cell {*}$second [lrange $mirror 0 4] [expr {$p + 1}] S]
+    loads $block [list $a $b]
+    return [lindex $mirror 5]
+}
+
 # ---------------------------------------------------------------- row
 drc off
 file mkdir build/layout
 file delete -force build/layout/vernier.mag
 load vernier -silent
 
+# Input buffer, dummy, lead-in cell, pairs (1, 2) to (15, lead-out), dummy and
+# output driver. Each pair holds an odd and an even stage, whose falling and
+# rising cell edges then share one centroid.
 set x [buffer MIN MIP 0.6 IN A1 C0]
-set order [list dummy 0 lead lead]
-for {set k 1} {$k <= 15} {incr k} {lappend order stage $k}
-lappend order last last dummy 0
-set p 0
-foreach {kind index} $order {
-    column $kind $x $index $p
-    incr p
-    set x [expr {$x + $colw}]
+set x [single dummy 0 $x 0]
+set x [single lead lead $x 1]
+set cells {}
+for {set k 1} {$k <= 15} {incr k} {lappend cells [list stage $k]}
+lappend cells {last last}
+set p 2
+foreach {first second} $cells {
+    set x [twin $first $second $x $p]
+    incr p 2
 }
+set x [single dummy 0 $x $p]
 set x [buffer MON MOP $x LASTB OUT SB]
 set right [expr {$x + $gap}]
 

@@ -16,7 +16,7 @@ C {devices/iopin.sym} -560 -340 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -560 -310 0 0 {name=p8 lab=VSS}
 T {Reference: a replica of the VCDL control branch on VCTRL, without its floor resistor. The pump carries 1.125 times} -600 -420 0 0 0.3 0.3 {}
 T {the controlled part of the cell current, so the per-cycle loop gain goes as T / (R C) and the cell spread cancels.} -600 -390 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1300 -300 0 0 {name=MPL L=0.5 W=12 nf=2 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1300 -300 0 0 {name=MPL L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -1280 -330 -1280 -340 {lab=VDD}
 C {devices/lab_pin.sym} -1280 -340 0 1 {name=l1 sig_type=std_logic lab=VDD}
 N -1320 -300 -1320 -270 {}
@@ -24,7 +24,7 @@ N -1320 -270 -1280 -270 {}
 N -1280 -300 -1260 -300 {lab=VDD}
 C {devices/lab_pin.sym} -1260 -300 0 1 {name=l2 sig_type=std_logic lab=VDD}
 T {as the VCDL control diode} -1240 -330 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 -200 0 0 {name=MNC L=0.5 W=20 nf=4 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 -200 0 0 {name=MNC L=0.5 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -1280 -270 -1280 -230 {}
 N -1280 -270 -1320 -270 {lab=vrl}
 C {devices/lab_pin.sym} -1320 -270 0 0 {name=l3 sig_type=std_logic lab=vrl}
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} -1340 -200 0 0 {name=l4 sig_type=std_logic lab=VCTRL}
 N -1280 -200 -1260 -200 {lab=VSS}
 C {devices/lab_pin.sym} -1260 -200 0 1 {name=l5 sig_type=std_logic lab=VSS}
 T {as the VCDL control device} -1240 -230 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} -1300 -100 0 0 {name=RDEG W=1 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1300 -100 0 0 {name=RDEG W=1 L=39.5 model=res_high_po spiceprefix=X mult=1}
 N -1280 -170 -1300 -170 {}
 N -1300 -170 -1300 -130 {}
 N -1280 -170 -1320 -170 {lab=sdeg}
@@ -82,15 +82,15 @@ C {devices/lab_pin.sym} -1560 -200 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {detector} -1540 -230 0 0 0.16 0.16 {}
 N -1580 -170 -1580 -160 {lab=VSS}
 C {devices/lab_pin.sym} -1580 -160 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -80 0 0 {name=MPR L=0.5 W=2.7 nf=2 mult=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -80 0 0 {name=MPR L=0.5 W=1.46 nf=1 mult=1 ad=0.4234 as=0.4234 pd=3.5 ps=3.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -480 -110 -480 -120 {lab=VDD}
 C {devices/lab_pin.sym} -480 -120 0 1 {name=l22 sig_type=std_logic lab=VDD}
 N -520 -80 -540 -80 {lab=vrl}
 C {devices/lab_pin.sym} -540 -80 0 0 {name=l23 sig_type=std_logic lab=vrl}
 N -480 -80 -460 -80 {lab=VDD}
 C {devices/lab_pin.sym} -460 -80 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {0.225 of the replica current} -440 -110 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 20 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sets the pump unit, 78 uA pump at lock} -440 -110 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 20 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -480 -50 -480 -10 {}
 N -480 -50 -520 -50 {lab=vbn}
 C {devices/lab_pin.sym} -520 -50 0 0 {name=l25 sig_type=std_logic lab=vbn}
@@ -98,8 +98,8 @@ N -520 20 -540 20 {lab=vbnc}
 C {devices/lab_pin.sym} -540 20 0 0 {name=l26 sig_type=std_logic lab=vbnc}
 N -480 20 -460 20 {lab=VSS}
 C {devices/lab_pin.sym} -460 20 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {cascode unit, as pump} -440 -10 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 120 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode unit, one pump finger} -440 -10 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 120 0 0 {name=M2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -480 50 -480 90 {}
 N -480 50 -520 50 {lab=ref1}
 C {devices/lab_pin.sym} -520 50 0 0 {name=l28 sig_type=std_logic lab=ref1}
@@ -107,16 +107,16 @@ N -520 120 -540 120 {lab=vbn}
 C {devices/lab_pin.sym} -540 120 0 0 {name=l29 sig_type=std_logic lab=vbn}
 N -480 120 -460 120 {lab=VSS}
 C {devices/lab_pin.sym} -460 120 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {mirror unit, pump is x5} -440 90 0 0 0.16 0.16 {}
+T {mirror unit, pump is x10} -440 90 0 0 0.16 0.16 {}
 N -480 150 -480 160 {lab=VSS}
 C {devices/lab_pin.sym} -480 160 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -150 -80 0 0 {name=R2 W=1 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -150 -80 0 0 {name=R2 W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 N -150 -110 -150 -120 {lab=VDD}
 C {devices/lab_pin.sym} -150 -120 0 1 {name=l32 sig_type=std_logic lab=VDD}
 N -170 -80 -190 -80 {lab=VSS}
 C {devices/lab_pin.sym} -190 -80 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {feeds the cascode bias diode} -90 -110 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -150 20 0 0 {name=M4 L=1.6 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {feeds the cascode bias diode, about 8 uA} -90 -110 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} -150 20 0 0 {name=M4 L=3.2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -150 -50 -130 -50 {}
 N -130 -50 -130 -10 {}
 N -150 -50 -190 -50 {lab=vbnc}
@@ -128,15 +128,15 @@ C {devices/lab_pin.sym} -110 20 0 1 {name=l35 sig_type=std_logic lab=VSS}
 T {long diode sets cascode margin} -90 -10 0 0 0.16 0.16 {}
 N -130 50 -130 60 {lab=VSS}
 C {devices/lab_pin.sym} -130 60 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -80 0 0 {name=M6 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -80 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 220 -110 220 -120 {lab=VDD}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=l37 sig_type=std_logic lab=VDD}
 N 180 -80 160 -80 {lab=vbp}
 C {devices/lab_pin.sym} 160 -80 0 0 {name=l38 sig_type=std_logic lab=vbp}
 N 220 -80 240 -80 {lab=VDD}
 C {devices/lab_pin.sym} 240 -80 0 1 {name=l39 sig_type=std_logic lab=VDD}
-T {mirror unit, pump is x5} 260 -110 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 20 0 0 {name=M7 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror unit, pump is x10} 260 -110 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 20 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 220 -50 220 -10 {}
 N 220 -50 180 -50 {lab=bp1}
 C {devices/lab_pin.sym} 180 -50 0 0 {name=l40 sig_type=std_logic lab=bp1}
@@ -144,8 +144,8 @@ N 180 20 160 20 {lab=vbpc}
 C {devices/lab_pin.sym} 160 20 0 0 {name=l41 sig_type=std_logic lab=vbpc}
 N 220 20 240 20 {lab=VDD}
 C {devices/lab_pin.sym} 240 20 0 1 {name=l42 sig_type=std_logic lab=VDD}
-T {cascode unit, as pump} 260 -10 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=M8 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode unit, one pump finger} 260 -10 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 220 50 220 90 {}
 N 220 50 180 50 {lab=vbp}
 C {devices/lab_pin.sym} 180 50 0 0 {name=l43 sig_type=std_logic lab=vbp}
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 160 120 0 0 {name=l44 sig_type=std_logic lab=vbnc}
 N 220 120 240 120 {lab=VSS}
 C {devices/lab_pin.sym} 240 120 0 1 {name=l45 sig_type=std_logic lab=VSS}
 T {cascode unit copy} 260 90 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=M9 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 220 150 220 190 {}
 N 220 150 180 150 {lab=bn1}
 C {devices/lab_pin.sym} 180 150 0 0 {name=l46 sig_type=std_logic lab=bn1}
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 240 220 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {mirror unit copy} 260 190 0 0 0.16 0.16 {}
 N 220 250 220 260 {lab=VSS}
 C {devices/lab_pin.sym} 220 260 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 550 -80 0 0 {name=M11 L=1.6 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 550 -80 0 0 {name=M11 L=3.2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 570 -110 570 -120 {lab=VDD}
 C {devices/lab_pin.sym} 570 -120 0 1 {name=l50 sig_type=std_logic lab=VDD}
 N 530 -80 530 -50 {}
@@ -173,14 +173,14 @@ N 530 -50 570 -50 {}
 N 570 -80 590 -80 {lab=VDD}
 C {devices/lab_pin.sym} 590 -80 0 1 {name=l51 sig_type=std_logic lab=VDD}
 T {long diode sets cascode margin} 610 -110 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 550 20 0 0 {name=R3 W=1 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 20 0 0 {name=R3 W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 N 570 -50 550 -50 {}
 N 550 -50 550 -10 {}
 N 570 -50 530 -50 {lab=vbpc}
 C {devices/lab_pin.sym} 530 -50 0 0 {name=l52 sig_type=std_logic lab=vbpc}
 N 530 20 510 20 {lab=VSS}
 C {devices/lab_pin.sym} 510 20 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {feeds the PMOS cascode diode} 610 -10 0 0 0.16 0.16 {}
+T {feeds the PMOS cascode diode, about 3 uA} 610 -10 0 0 0.16 0.16 {}
 N 550 50 550 60 {lab=VSS}
 C {devices/lab_pin.sym} 550 60 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {Bias decoupling} 850 -200 0 0 0.3 0.3 {}
@@ -226,15 +226,15 @@ N 1220 150 1220 160 {lab=VDD}
 C {devices/lab_pin.sym} 1220 160 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {Current-steering pump: both sources stay on and saturated, and each pulse moves} -600 500 0 0 0.3 0.3 {}
 T {current between C1 and the dump node, which the follower holds at C1.} -600 530 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 650 0 0 {name=M18 L=0.5 W=8 nf=1 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 650 0 0 {name=M18 L=0.5 W=4 nf=1 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -480 620 -480 610 {lab=VDD}
 C {devices/lab_pin.sym} -480 610 0 1 {name=l71 sig_type=std_logic lab=VDD}
 N -520 650 -540 650 {lab=vbp}
 C {devices/lab_pin.sym} -540 650 0 0 {name=l72 sig_type=std_logic lab=vbp}
 N -480 650 -460 650 {lab=VDD}
 C {devices/lab_pin.sym} -460 650 0 1 {name=l73 sig_type=std_logic lab=VDD}
-T {UP source, five bias units} -440 620 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 750 0 0 {name=M19 L=0.5 W=8 nf=1 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {UP source, ten bias units, each one finger} -440 620 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} -500 750 0 0 {name=M19 L=0.5 W=4 nf=1 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -480 680 -480 720 {}
 N -480 680 -520 680 {lab=up1}
 C {devices/lab_pin.sym} -520 680 0 0 {name=l74 sig_type=std_logic lab=up1}
@@ -242,7 +242,7 @@ N -520 750 -540 750 {lab=vbpc}
 C {devices/lab_pin.sym} -540 750 0 0 {name=l75 sig_type=std_logic lab=vbpc}
 N -480 750 -460 750 {lab=VDD}
 C {devices/lab_pin.sym} -460 750 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {UP cascode, five units} -440 720 0 0 0.16 0.16 {}
+T {UP cascode, ten units} -440 720 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 850 0 0 {name=M16 L=0.15 W=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -480 780 -480 820 {}
 N -480 780 -520 780 {lab=upd}
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} -540 1050 0 0 {name=l86 sig_type=std_logic lab=DN}
 N -480 1050 -460 1050 {lab=VSS}
 C {devices/lab_pin.sym} -460 1050 0 1 {name=l87 sig_type=std_logic lab=VSS}
 T {DN steering to C1} -440 1020 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 1150 0 0 {name=M20 L=0.5 W=4 nf=1 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 1150 0 0 {name=M20 L=0.5 W=2 nf=1 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -480 1080 -480 1120 {}
 N -480 1080 -520 1080 {lab=dnd}
 C {devices/lab_pin.sym} -520 1080 0 0 {name=l88 sig_type=std_logic lab=dnd}
@@ -280,8 +280,8 @@ N -520 1150 -540 1150 {lab=vbnc}
 C {devices/lab_pin.sym} -540 1150 0 0 {name=l89 sig_type=std_logic lab=vbnc}
 N -480 1150 -460 1150 {lab=VSS}
 C {devices/lab_pin.sym} -460 1150 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {DN cascode, five units} -440 1120 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 1250 0 0 {name=M21 L=0.5 W=4 nf=1 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {DN cascode, ten units} -440 1120 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 1250 0 0 {name=M21 L=0.5 W=2 nf=1 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -480 1180 -480 1220 {}
 N -480 1180 -520 1180 {lab=dn1}
 C {devices/lab_pin.sym} -520 1180 0 0 {name=l91 sig_type=std_logic lab=dn1}
@@ -289,7 +289,7 @@ N -520 1250 -540 1250 {lab=vbn}
 C {devices/lab_pin.sym} -540 1250 0 0 {name=l92 sig_type=std_logic lab=vbn}
 N -480 1250 -460 1250 {lab=VSS}
 C {devices/lab_pin.sym} -460 1250 0 1 {name=l93 sig_type=std_logic lab=VSS}
-T {DN source, five bias units} -440 1220 0 0 0.16 0.16 {}
+T {DN source, ten bias units, each one finger} -440 1220 0 0 0.16 0.16 {}
 N -480 1280 -480 1290 {lab=VSS}
 C {devices/lab_pin.sym} -480 1290 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -150 1050 0 0 {name=M23 L=0.15 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -316,7 +316,7 @@ N 530 680 550 680 {lab=VDD}
 C {devices/lab_pin.sym} 550 680 0 1 {name=l103 sig_type=std_logic lab=VDD}
 N 530 700 550 700 {lab=VSS}
 C {devices/lab_pin.sym} 550 700 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {unity-gain follower, 20 uA; phase margin on its own bench} 350 740 0 0 0.16 0.16 {}
+T {unity-gain follower, 16 uA (two bias units); phase margin on its own bench} 350 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 650 0 0 {name=M28 L=10 W=20 nf=2 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 820 620 820 610 {lab=VSS}
 C {devices/lab_pin.sym} 820 610 0 1 {name=l105 sig_type=std_logic lab=VSS}

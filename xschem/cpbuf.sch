@@ -55,6 +55,6 @@ N 280 200 260 200 {lab=VBN}
 C {devices/lab_pin.sym} 260 200 0 0 {name=l14 sig_type=std_logic lab=VBN}
 N 320 200 340 200 {lab=VSS}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {one pump bias unit, 20 uA} 360 170 0 0 0.16 0.16 {}
+T {two pump bias units, 16 uA: slews the dump node after C1 at 9 mV/ns} 360 170 0 0 0.16 0.16 {}
 N 320 230 320 240 {lab=VSS}
 C {devices/lab_pin.sym} 320 240 0 1 {name=l16 sig_type=std_logic lab=VSS}

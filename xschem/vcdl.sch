@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vcdl.sch: delay line of lane cells, 12 taps and a dummy} -600 -900 0 0 0.5 0.5 {}
+T {vcdl.sch: delay line of lane cells, REFB and taps 1 to 10} -600 -900 0 0 0.5 0.5 {}
 T {Written by xschem/drawing/gen_vcdl.py. Edit the script and rerun it.} -600 -850 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -820 0 0 {name=p1 lab=REF}
 C {devices/ipin.sym} -560 -790 0 0 {name=p2 lab=VCTRL}
@@ -16,7 +16,7 @@ C {devices/opin.sym} -560 -640 0 0 {name=p7 lab=VBP}
 C {devices/iopin.sym} -560 -610 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -560 -580 0 0 {name=p9 lab=VSS}
 T {Bias generator: I = (VCTRL - V_GS) / RDEG, copied at the cell units current density to VBN and VBP} -600 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -380 0 0 {name=MPL L=0.5 W=12 nf=2 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -380 0 0 {name=MPL L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -480 -410 -480 -420 {lab=VDD}
 C {devices/lab_pin.sym} -480 -420 0 1 {name=l1 sig_type=std_logic lab=VDD}
 N -520 -380 -520 -350 {}
@@ -24,7 +24,7 @@ N -520 -350 -480 -350 {}
 N -480 -380 -460 -380 {lab=VDD}
 C {devices/lab_pin.sym} -460 -380 0 1 {name=l2 sig_type=std_logic lab=VDD}
 T {low-threshold diode leaves MNC its headroom at slow_cold} -440 -410 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -280 0 0 {name=MNC L=0.5 W=20.0 nf=4 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -280 0 0 {name=MNC L=0.5 W=5.0 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -480 -350 -480 -310 {}
 N -480 -350 -520 -350 {lab=vbl}
 C {devices/lab_pin.sym} -520 -350 0 0 {name=l3 sig_type=std_logic lab=vbl}
@@ -32,8 +32,8 @@ N -520 -280 -540 -280 {lab=VCTRL}
 C {devices/lab_pin.sym} -540 -280 0 0 {name=l4 sig_type=std_logic lab=VCTRL}
 N -480 -280 -460 -280 {lab=VSS}
 C {devices/lab_pin.sym} -460 -280 0 1 {name=l5 sig_type=std_logic lab=VSS}
-T {wide, low threshold: V_GS near threshold, so RDEG sets the gain} -440 -310 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} -500 -180 0 0 {name=RDEG W=1 L=9.0 model=res_high_po spiceprefix=X mult=1}
+T {low threshold: V_GS near threshold, so RDEG sets the gain} -440 -310 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} -500 -180 0 0 {name=RDEG W=1 L=39.5 model=res_high_po spiceprefix=X mult=1}
 N -480 -250 -500 -250 {}
 N -500 -250 -500 -210 {}
 N -480 -250 -520 -250 {lab=sdeg}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} -540 -180 0 0 {name=l7 sig_type=std_logic lab=VSS}
 T {degeneration, kit high-resistance poly} -440 -210 0 0 0.16 0.16 {}
 N -500 -150 -500 -140 {lab=VSS}
 C {devices/lab_pin.sym} -500 -140 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -800 -380 0 0 {name=RF W=0.35 L=560.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -800 -380 0 0 {name=RF W=0.35 L=2243.0 model=res_high_po spiceprefix=X mult=1}
 N -800 -410 -800 -420 {lab=vbl}
 C {devices/lab_pin.sym} -800 -420 0 1 {name=l9 sig_type=std_logic lab=vbl}
 N -820 -380 -840 -380 {lab=VSS}
@@ -51,14 +51,14 @@ C {devices/lab_pin.sym} -840 -380 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {floor current: the line keeps its bias with VCTRL at 0} -740 -410 0 0 0.16 0.16 {}
 N -800 -350 -800 -340 {lab=VSS}
 C {devices/lab_pin.sym} -800 -340 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -380 0 0 {name=MPM L=0.5 W=12 nf=2 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -380 0 0 {name=MPM L=0.5 W=12 nf=4 mult=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -130 -410 -130 -420 {lab=VDD}
 C {devices/lab_pin.sym} -130 -420 0 1 {name=l12 sig_type=std_logic lab=VDD}
 N -170 -380 -190 -380 {lab=vbl}
 C {devices/lab_pin.sym} -190 -380 0 0 {name=l13 sig_type=std_logic lab=vbl}
 N -130 -380 -110 -380 {lab=VDD}
 C {devices/lab_pin.sym} -110 -380 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {1:1 copy of MPL} -90 -410 0 0 0.16 0.16 {}
+T {4:1 copy of MPL: the VBN and VBP diodes set poles inside the loop} -90 -410 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} -150 -280 0 0 {name=MND L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -130 -350 -130 -310 {}
 N -130 -350 -170 -350 {lab=VBN}
@@ -119,7 +119,7 @@ N 800 -330 800 -340 {lab=VBP}
 C {devices/lab_pin.sym} 800 -340 0 1 {name=l34 sig_type=std_logic lab=VBP}
 N 800 -270 800 -260 {lab=VDD}
 C {devices/lab_pin.sym} 800 -260 0 1 {name=l35 sig_type=std_logic lab=VDD}
-T {estimated bias wire, 27 cells} 680 -220 0 0 0.16 0.16 {}
+T {estimated bias wire along the line} 680 -220 0 0 0.16 0.16 {}
 T {REF buffer} -600 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 60 0 0 {name=MPR1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -500 160 0 0 {name=MNR1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} -230 200 0 1 {name=l46 sig_type=std_logic lab=VSS}
 N -230 160 -210 160 {lab=VSS}
 C {devices/lab_pin.sym} -210 160 0 1 {name=l47 sig_type=std_logic lab=VSS}
 T {drives the pre-stage} -290 210 0 0 0.16 0.16 {}
-T {Pre-stage (cells 0, 1), stages 1 to 12 of two cells, dummy cell 26. S low, SB high: dC held out.} -600 300 0 0 0.3 0.3 {}
+T {Pre-stage (cells 0, 1), stages 1 to 11 of two cells. Stage 11 only loads tap 10 as every tap is loaded. S low, SB high: dC held out.} -600 300 0 0 0.3 0.3 {}
 C {xschem/dcell.sym} -400 500 0 0 {name=xc0}
 N -480 420 -500 420 {lab=lin}
 C {devices/lab_pin.sym} -500 420 0 0 {name=l48 sig_type=std_logic lab=lin}
@@ -519,195 +519,148 @@ N 4740 560 4760 560 {lab=VDD}
 C {devices/lab_pin.sym} 4760 560 0 1 {name=l202 sig_type=std_logic lab=VDD}
 N 4740 580 4760 580 {lab=VSS}
 C {devices/lab_pin.sym} 4760 580 0 1 {name=l203 sig_type=std_logic lab=VSS}
-N 4740 460 4760 460 {lab=tap11}
-C {devices/lab_pin.sym} 4760 460 0 1 {name=l204 sig_type=std_logic lab=tap11}
-C {xschem/dcell.sym} 4880 500 0 0 {name=xc24}
-N 4740 420 4800 420 {}
-N 4800 460 4780 460 {lab=VSS}
-C {devices/lab_pin.sym} 4780 460 0 0 {name=l205 sig_type=std_logic lab=VSS}
-N 4800 480 4780 480 {lab=VDD}
-C {devices/lab_pin.sym} 4780 480 0 0 {name=l206 sig_type=std_logic lab=VDD}
-N 4800 520 4780 520 {lab=VBN}
-C {devices/lab_pin.sym} 4780 520 0 0 {name=l207 sig_type=std_logic lab=VBN}
-N 4800 540 4780 540 {lab=VBP}
-C {devices/lab_pin.sym} 4780 540 0 0 {name=l208 sig_type=std_logic lab=VBP}
-N 4960 560 4980 560 {lab=VDD}
-C {devices/lab_pin.sym} 4980 560 0 1 {name=l209 sig_type=std_logic lab=VDD}
-N 4960 580 4980 580 {lab=VSS}
-C {devices/lab_pin.sym} 4980 580 0 1 {name=l210 sig_type=std_logic lab=VSS}
-C {xschem/dcell.sym} 5100 500 0 0 {name=xc25}
-N 4960 420 5020 420 {}
-N 5020 460 5000 460 {lab=VSS}
-C {devices/lab_pin.sym} 5000 460 0 0 {name=l211 sig_type=std_logic lab=VSS}
-N 5020 480 5000 480 {lab=VDD}
-C {devices/lab_pin.sym} 5000 480 0 0 {name=l212 sig_type=std_logic lab=VDD}
-N 5020 520 5000 520 {lab=VBN}
-C {devices/lab_pin.sym} 5000 520 0 0 {name=l213 sig_type=std_logic lab=VBN}
-N 5020 540 5000 540 {lab=VBP}
-C {devices/lab_pin.sym} 5000 540 0 0 {name=l214 sig_type=std_logic lab=VBP}
-N 5180 560 5200 560 {lab=VDD}
-C {devices/lab_pin.sym} 5200 560 0 1 {name=l215 sig_type=std_logic lab=VDD}
-N 5180 580 5200 580 {lab=VSS}
-C {devices/lab_pin.sym} 5200 580 0 1 {name=l216 sig_type=std_logic lab=VSS}
-N 5180 460 5200 460 {lab=tap12}
-C {devices/lab_pin.sym} 5200 460 0 1 {name=l217 sig_type=std_logic lab=tap12}
-C {xschem/dcell.sym} 5320 500 0 0 {name=xc26}
-N 5180 420 5240 420 {}
-N 5240 460 5220 460 {lab=VSS}
-C {devices/lab_pin.sym} 5220 460 0 0 {name=l218 sig_type=std_logic lab=VSS}
-N 5240 480 5220 480 {lab=VDD}
-C {devices/lab_pin.sym} 5220 480 0 0 {name=l219 sig_type=std_logic lab=VDD}
-N 5240 520 5220 520 {lab=VBN}
-C {devices/lab_pin.sym} 5220 520 0 0 {name=l220 sig_type=std_logic lab=VBN}
-N 5240 540 5220 540 {lab=VBP}
-C {devices/lab_pin.sym} 5220 540 0 0 {name=l221 sig_type=std_logic lab=VBP}
-N 5400 560 5420 560 {lab=VDD}
-C {devices/lab_pin.sym} 5420 560 0 1 {name=l222 sig_type=std_logic lab=VDD}
-N 5400 580 5420 580 {lab=VSS}
-C {devices/lab_pin.sym} 5420 580 0 1 {name=l223 sig_type=std_logic lab=VSS}
-N 5400 420 5420 420 {lab=end}
-C {devices/lab_pin.sym} 5420 420 0 1 {name=l224 sig_type=std_logic lab=end}
-T {Tap buffers: one per tap and one for REFB, each with the same copy output} -600 800 0 0 0.3 0.3 {}
+N 4740 420 4760 420 {lab=end}
+C {devices/lab_pin.sym} 4760 420 0 1 {name=l204 sig_type=std_logic lab=end}
+T {Tap buffers: one per tap to tap 10 and one for REFB, each with the same copy output} -600 800 0 0 0.3 0.3 {}
 C {xschem/vcdl_tap.sym} -400 900 0 0 {name=xt0}
 N -480 910 -500 910 {lab=tap0}
-C {devices/lab_pin.sym} -500 910 0 0 {name=l225 sig_type=std_logic lab=tap0}
+C {devices/lab_pin.sym} -500 910 0 0 {name=l205 sig_type=std_logic lab=tap0}
 N -320 910 -300 910 {lab=REFB}
-C {devices/lab_pin.sym} -300 910 0 1 {name=l226 sig_type=std_logic lab=REFB}
+C {devices/lab_pin.sym} -300 910 0 1 {name=l206 sig_type=std_logic lab=REFB}
 N -320 930 -300 930 {lab=spare0}
-C {devices/lab_pin.sym} -300 930 0 1 {name=l227 sig_type=std_logic lab=spare0}
+C {devices/lab_pin.sym} -300 930 0 1 {name=l207 sig_type=std_logic lab=spare0}
 N -320 950 -300 950 {lab=VDD}
-C {devices/lab_pin.sym} -300 950 0 1 {name=l228 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -300 950 0 1 {name=l208 sig_type=std_logic lab=VDD}
 N -320 970 -300 970 {lab=VSS}
-C {devices/lab_pin.sym} -300 970 0 1 {name=l229 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -300 970 0 1 {name=l209 sig_type=std_logic lab=VSS}
 C {xschem/vcdl_tap.sym} -100 900 0 0 {name=xt1}
 N -180 910 -200 910 {lab=tap1}
-C {devices/lab_pin.sym} -200 910 0 0 {name=l230 sig_type=std_logic lab=tap1}
+C {devices/lab_pin.sym} -200 910 0 0 {name=l210 sig_type=std_logic lab=tap1}
 N -20 910 0 910 {lab=P[1]}
-C {devices/lab_pin.sym} 0 910 0 1 {name=l231 sig_type=std_logic lab=P[1]}
+C {devices/lab_pin.sym} 0 910 0 1 {name=l211 sig_type=std_logic lab=P[1]}
 N -20 930 0 930 {lab=spare1}
-C {devices/lab_pin.sym} 0 930 0 1 {name=l232 sig_type=std_logic lab=spare1}
+C {devices/lab_pin.sym} 0 930 0 1 {name=l212 sig_type=std_logic lab=spare1}
 N -20 950 0 950 {lab=VDD}
-C {devices/lab_pin.sym} 0 950 0 1 {name=l233 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 950 0 1 {name=l213 sig_type=std_logic lab=VDD}
 N -20 970 0 970 {lab=VSS}
-C {devices/lab_pin.sym} 0 970 0 1 {name=l234 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 0 970 0 1 {name=l214 sig_type=std_logic lab=VSS}
 C {xschem/vcdl_tap.sym} 200 900 0 0 {name=xt2}
 N 120 910 100 910 {lab=tap2}
-C {devices/lab_pin.sym} 100 910 0 0 {name=l235 sig_type=std_logic lab=tap2}
+C {devices/lab_pin.sym} 100 910 0 0 {name=l215 sig_type=std_logic lab=tap2}
 N 280 910 300 910 {lab=P[2]}
-C {devices/lab_pin.sym} 300 910 0 1 {name=l236 sig_type=std_logic lab=P[2]}
+C {devices/lab_pin.sym} 300 910 0 1 {name=l216 sig_type=std_logic lab=P[2]}
 N 280 930 300 930 {lab=spare2}
-C {devices/lab_pin.sym} 300 930 0 1 {name=l237 sig_type=std_logic lab=spare2}
+C {devices/lab_pin.sym} 300 930 0 1 {name=l217 sig_type=std_logic lab=spare2}
 N 280 950 300 950 {lab=VDD}
-C {devices/lab_pin.sym} 300 950 0 1 {name=l238 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 950 0 1 {name=l218 sig_type=std_logic lab=VDD}
 N 280 970 300 970 {lab=VSS}
-C {devices/lab_pin.sym} 300 970 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 970 0 1 {name=l219 sig_type=std_logic lab=VSS}
 C {xschem/vcdl_tap.sym} 500 900 0 0 {name=xt3}
 N 420 910 400 910 {lab=tap3}
-C {devices/lab_pin.sym} 400 910 0 0 {name=l240 sig_type=std_logic lab=tap3}
+C {devices/lab_pin.sym} 400 910 0 0 {name=l220 sig_type=std_logic lab=tap3}
 N 580 910 600 910 {lab=P[3]}
-C {devices/lab_pin.sym} 600 910 0 1 {name=l241 sig_type=std_logic lab=P[3]}
+C {devices/lab_pin.sym} 600 910 0 1 {name=l221 sig_type=std_logic lab=P[3]}
 N 580 930 600 930 {lab=spare3}
-C {devices/lab_pin.sym} 600 930 0 1 {name=l242 sig_type=std_logic lab=spare3}
+C {devices/lab_pin.sym} 600 930 0 1 {name=l222 sig_type=std_logic lab=spare3}
 N 580 950 600 950 {lab=VDD}
-C {devices/lab_pin.sym} 600 950 0 1 {name=l243 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 950 0 1 {name=l223 sig_type=std_logic lab=VDD}
 N 580 970 600 970 {lab=VSS}
-C {devices/lab_pin.sym} 600 970 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 600 970 0 1 {name=l224 sig_type=std_logic lab=VSS}
 C {xschem/vcdl_tap.sym} 800 900 0 0 {name=xt4}
 N 720 910 700 910 {lab=tap4}
-C {devices/lab_pin.sym} 700 910 0 0 {name=l245 sig_type=std_logic lab=tap4}
+C {devices/lab_pin.sym} 700 910 0 0 {name=l225 sig_type=std_logic lab=tap4}
 N 880 910 900 910 {lab=P[4]}
-C {devices/lab_pin.sym} 900 910 0 1 {name=l246 sig_type=std_logic lab=P[4]}
+C {devices/lab_pin.sym} 900 910 0 1 {name=l226 sig_type=std_logic lab=P[4]}
 N 880 930 900 930 {lab=spare4}
-C {devices/lab_pin.sym} 900 930 0 1 {name=l247 sig_type=std_logic lab=spare4}
+C {devices/lab_pin.sym} 900 930 0 1 {name=l227 sig_type=std_logic lab=spare4}
 N 880 950 900 950 {lab=VDD}
-C {devices/lab_pin.sym} 900 950 0 1 {name=l248 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 950 0 1 {name=l228 sig_type=std_logic lab=VDD}
 N 880 970 900 970 {lab=VSS}
-C {devices/lab_pin.sym} 900 970 0 1 {name=l249 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 970 0 1 {name=l229 sig_type=std_logic lab=VSS}
 C {xschem/vcdl_tap.sym} 1100 900 0 0 {name=xt5}
 N 1020 910 1000 910 {lab=tap5}
-C {devices/lab_pin.sym} 1000 910 0 0 {name=l250 sig_type=std_logic lab=tap5}
+C {devices/lab_pin.sym} 1000 910 0 0 {name=l230 sig_type=std_logic lab=tap5}
 N 1180 910 1200 910 {lab=P[5]}
-C {devices/lab_pin.sym} 1200 910 0 1 {name=l251 sig_type=std_logic lab=P[5]}
+C {devices/lab_pin.sym} 1200 910 0 1 {name=l231 sig_type=std_logic lab=P[5]}
 N 1180 930 1200 930 {lab=spare5}
-C {devices/lab_pin.sym} 1200 930 0 1 {name=l252 sig_type=std_logic lab=spare5}
+C {devices/lab_pin.sym} 1200 930 0 1 {name=l232 sig_type=std_logic lab=spare5}
 N 1180 950 1200 950 {lab=VDD}
-C {devices/lab_pin.sym} 1200 950 0 1 {name=l253 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 950 0 1 {name=l233 sig_type=std_logic lab=VDD}
 N 1180 970 1200 970 {lab=VSS}
-C {devices/lab_pin.sym} 1200 970 0 1 {name=l254 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1200 970 0 1 {name=l234 sig_type=std_logic lab=VSS}
 C {xschem/vcdl_tap.sym} 1400 900 0 0 {name=xt6}
 N 1320 910 1300 910 {lab=tap6}
-C {devices/lab_pin.sym} 1300 910 0 0 {name=l255 sig_type=std_logic lab=tap6}
+C {devices/lab_pin.sym} 1300 910 0 0 {name=l235 sig_type=std_logic lab=tap6}
 N 1480 910 1500 910 {lab=P[6]}
-C {devices/lab_pin.sym} 1500 910 0 1 {name=l256 sig_type=std_logic lab=P[6]}
+C {devices/lab_pin.sym} 1500 910 0 1 {name=l236 sig_type=std_logic lab=P[6]}
 N 1480 930 1500 930 {lab=spare6}
-C {devices/lab_pin.sym} 1500 930 0 1 {name=l257 sig_type=std_logic lab=spare6}
+C {devices/lab_pin.sym} 1500 930 0 1 {name=l237 sig_type=std_logic lab=spare6}
 N 1480 950 1500 950 {lab=VDD}
-C {devices/lab_pin.sym} 1500 950 0 1 {name=l258 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1500 950 0 1 {name=l238 sig_type=std_logic lab=VDD}
 N 1480 970 1500 970 {lab=VSS}
-C {devices/lab_pin.sym} 1500 970 0 1 {name=l259 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1500 970 0 1 {name=l239 sig_type=std_logic lab=VSS}
 C {xschem/vcdl_tap.sym} 1700 900 0 0 {name=xt7}
 N 1620 910 1600 910 {lab=tap7}
-C {devices/lab_pin.sym} 1600 910 0 0 {name=l260 sig_type=std_logic lab=tap7}
+C {devices/lab_pin.sym} 1600 910 0 0 {name=l240 sig_type=std_logic lab=tap7}
 N 1780 910 1800 910 {lab=P[7]}
-C {devices/lab_pin.sym} 1800 910 0 1 {name=l261 sig_type=std_logic lab=P[7]}
+C {devices/lab_pin.sym} 1800 910 0 1 {name=l241 sig_type=std_logic lab=P[7]}
 N 1780 930 1800 930 {lab=spare7}
-C {devices/lab_pin.sym} 1800 930 0 1 {name=l262 sig_type=std_logic lab=spare7}
+C {devices/lab_pin.sym} 1800 930 0 1 {name=l242 sig_type=std_logic lab=spare7}
 N 1780 950 1800 950 {lab=VDD}
-C {devices/lab_pin.sym} 1800 950 0 1 {name=l263 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1800 950 0 1 {name=l243 sig_type=std_logic lab=VDD}
 N 1780 970 1800 970 {lab=VSS}
-C {devices/lab_pin.sym} 1800 970 0 1 {name=l264 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 970 0 1 {name=l244 sig_type=std_logic lab=VSS}
 C {xschem/vcdl_tap.sym} 2000 900 0 0 {name=xt8}
 N 1920 910 1900 910 {lab=tap8}
-C {devices/lab_pin.sym} 1900 910 0 0 {name=l265 sig_type=std_logic lab=tap8}
+C {devices/lab_pin.sym} 1900 910 0 0 {name=l245 sig_type=std_logic lab=tap8}
 N 2080 910 2100 910 {lab=P[8]}
-C {devices/lab_pin.sym} 2100 910 0 1 {name=l266 sig_type=std_logic lab=P[8]}
+C {devices/lab_pin.sym} 2100 910 0 1 {name=l246 sig_type=std_logic lab=P[8]}
 N 2080 930 2100 930 {lab=spare8}
-C {devices/lab_pin.sym} 2100 930 0 1 {name=l267 sig_type=std_logic lab=spare8}
+C {devices/lab_pin.sym} 2100 930 0 1 {name=l247 sig_type=std_logic lab=spare8}
 N 2080 950 2100 950 {lab=VDD}
-C {devices/lab_pin.sym} 2100 950 0 1 {name=l268 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 950 0 1 {name=l248 sig_type=std_logic lab=VDD}
 N 2080 970 2100 970 {lab=VSS}
-C {devices/lab_pin.sym} 2100 970 0 1 {name=l269 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2100 970 0 1 {name=l249 sig_type=std_logic lab=VSS}
 C {xschem/vcdl_tap.sym} 2300 900 0 0 {name=xt9}
 N 2220 910 2200 910 {lab=tap9}
-C {devices/lab_pin.sym} 2200 910 0 0 {name=l270 sig_type=std_logic lab=tap9}
+C {devices/lab_pin.sym} 2200 910 0 0 {name=l250 sig_type=std_logic lab=tap9}
 N 2380 910 2400 910 {lab=P[9]}
-C {devices/lab_pin.sym} 2400 910 0 1 {name=l271 sig_type=std_logic lab=P[9]}
+C {devices/lab_pin.sym} 2400 910 0 1 {name=l251 sig_type=std_logic lab=P[9]}
 N 2380 930 2400 930 {lab=spare9}
-C {devices/lab_pin.sym} 2400 930 0 1 {name=l272 sig_type=std_logic lab=spare9}
+C {devices/lab_pin.sym} 2400 930 0 1 {name=l252 sig_type=std_logic lab=spare9}
 N 2380 950 2400 950 {lab=VDD}
-C {devices/lab_pin.sym} 2400 950 0 1 {name=l273 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 950 0 1 {name=l253 sig_type=std_logic lab=VDD}
 N 2380 970 2400 970 {lab=VSS}
-C {devices/lab_pin.sym} 2400 970 0 1 {name=l274 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2400 970 0 1 {name=l254 sig_type=std_logic lab=VSS}
 C {xschem/vcdl_tap.sym} 2600 900 0 0 {name=xt10}
 N 2520 910 2500 910 {lab=tap10}
-C {devices/lab_pin.sym} 2500 910 0 0 {name=l275 sig_type=std_logic lab=tap10}
+C {devices/lab_pin.sym} 2500 910 0 0 {name=l255 sig_type=std_logic lab=tap10}
 N 2680 910 2700 910 {lab=P[10]}
-C {devices/lab_pin.sym} 2700 910 0 1 {name=l276 sig_type=std_logic lab=P[10]}
+C {devices/lab_pin.sym} 2700 910 0 1 {name=l256 sig_type=std_logic lab=P[10]}
 N 2680 930 2700 930 {lab=P10B}
-C {devices/lab_pin.sym} 2700 930 0 1 {name=l277 sig_type=std_logic lab=P10B}
+C {devices/lab_pin.sym} 2700 930 0 1 {name=l257 sig_type=std_logic lab=P10B}
 N 2680 950 2700 950 {lab=VDD}
-C {devices/lab_pin.sym} 2700 950 0 1 {name=l278 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2700 950 0 1 {name=l258 sig_type=std_logic lab=VDD}
 N 2680 970 2700 970 {lab=VSS}
-C {devices/lab_pin.sym} 2700 970 0 1 {name=l279 sig_type=std_logic lab=VSS}
-C {xschem/vcdl_tap.sym} 2900 900 0 0 {name=xt11}
-N 2820 910 2800 910 {lab=tap11}
-C {devices/lab_pin.sym} 2800 910 0 0 {name=l280 sig_type=std_logic lab=tap11}
-N 2980 910 3000 910 {lab=P[11]}
-C {devices/lab_pin.sym} 3000 910 0 1 {name=l281 sig_type=std_logic lab=P[11]}
-N 2980 930 3000 930 {lab=spare11}
-C {devices/lab_pin.sym} 3000 930 0 1 {name=l282 sig_type=std_logic lab=spare11}
-N 2980 950 3000 950 {lab=VDD}
-C {devices/lab_pin.sym} 3000 950 0 1 {name=l283 sig_type=std_logic lab=VDD}
-N 2980 970 3000 970 {lab=VSS}
-C {devices/lab_pin.sym} 3000 970 0 1 {name=l284 sig_type=std_logic lab=VSS}
-C {xschem/vcdl_tap.sym} 3200 900 0 0 {name=xt12}
-N 3120 910 3100 910 {lab=tap12}
-C {devices/lab_pin.sym} 3100 910 0 0 {name=l285 sig_type=std_logic lab=tap12}
-N 3280 910 3300 910 {lab=P[12]}
-C {devices/lab_pin.sym} 3300 910 0 1 {name=l286 sig_type=std_logic lab=P[12]}
-N 3280 930 3300 930 {lab=spare12}
-C {devices/lab_pin.sym} 3300 930 0 1 {name=l287 sig_type=std_logic lab=spare12}
-N 3280 950 3300 950 {lab=VDD}
-C {devices/lab_pin.sym} 3300 950 0 1 {name=l288 sig_type=std_logic lab=VDD}
-N 3280 970 3300 970 {lab=VSS}
-C {devices/lab_pin.sym} 3300 970 0 1 {name=l289 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2700 970 0 1 {name=l259 sig_type=std_logic lab=VSS}
+T {P11 and P12 are used by nothing but the selector dummies: held low} 2900 800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=MT11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3020 870 3020 860 {lab=P[11]}
+C {devices/lab_pin.sym} 3020 860 0 1 {name=l260 sig_type=std_logic lab=P[11]}
+N 2980 900 2960 900 {lab=VDD}
+C {devices/lab_pin.sym} 2960 900 0 0 {name=l261 sig_type=std_logic lab=VDD}
+N 3020 900 3040 900 {lab=VSS}
+C {devices/lab_pin.sym} 3040 900 0 1 {name=l262 sig_type=std_logic lab=VSS}
+T {holds P11 low} 3060 870 0 0 0.16 0.16 {}
+N 3020 930 3020 940 {lab=VSS}
+C {devices/lab_pin.sym} 3020 940 0 1 {name=l263 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 900 0 0 {name=MT12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3320 870 3320 860 {lab=P[12]}
+C {devices/lab_pin.sym} 3320 860 0 1 {name=l264 sig_type=std_logic lab=P[12]}
+N 3280 900 3260 900 {lab=VDD}
+C {devices/lab_pin.sym} 3260 900 0 0 {name=l265 sig_type=std_logic lab=VDD}
+N 3320 900 3340 900 {lab=VSS}
+C {devices/lab_pin.sym} 3340 900 0 1 {name=l266 sig_type=std_logic lab=VSS}
+T {holds P12 low} 3360 870 0 0 0.16 0.16 {}
+N 3320 930 3320 940 {lab=VSS}
+C {devices/lab_pin.sym} 3320 940 0 1 {name=l267 sig_type=std_logic lab=VSS}

@@ -30,8 +30,8 @@ C {devices/lab_pin.sym} 20 140 0 1 {name=l5 sig_type=std_logic lab=VSS}
 N 20 100 40 100 {lab=VSS}
 C {devices/lab_pin.sym} 40 100 0 1 {name=l6 sig_type=std_logic lab=VSS}
 T {light load on the cell tap inverter} -40 150 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 250 100 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=MP2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 100 0 0 {name=MN2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 270 30 270 70 {}
 N 230 0 210 0 {}
 N 210 0 210 100 {}
@@ -48,9 +48,9 @@ N 270 130 270 140 {lab=VSS}
 C {devices/lab_pin.sym} 270 140 0 1 {name=l11 sig_type=std_logic lab=VSS}
 N 270 100 290 100 {lab=VSS}
 C {devices/lab_pin.sym} 290 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {drives the tap wire, selector and sampler} 210 150 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives the tap wire, selector and sampler, about 15 fF} 210 150 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN3 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 520 30 520 70 {}
 N 480 0 460 0 {}
 N 460 0 460 100 {}
@@ -67,4 +67,4 @@ N 520 130 520 140 {lab=VSS}
 C {devices/lab_pin.sym} 520 140 0 1 {name=l17 sig_type=std_logic lab=VSS}
 N 520 100 540 100 {lab=VSS}
 C {devices/lab_pin.sym} 540 100 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {copy: the modulator clock on tap 10, a dummy elsewhere} 460 150 0 0 0.16 0.16 {}
+T {copy: the modulator clock on tap 10 (about 10 fF), a dummy elsewhere} 460 150 0 0 0.16 0.16 {}

@@ -3,8 +3,9 @@
 # ============================================================================
 # Run with the klayout module after `make layout`:
 #   $PYTHON_EXE doc/plots/vernier_layout.py [build/layout/vernier.gds] [png]
-# The view shows the input buffer, the left dummy, the lead-in cell and
-# stages 1 and 2; the other stages repeat stage 2 along the row.
+# The view shows the input buffer, the left dummy, the lead-in cell and the
+# first pair, stages 1 and 2 about their shared load block; the other pairs
+# repeat it along the row.
 
 import os
 import sys
@@ -25,6 +26,6 @@ view.load_layer_props(lyp)
 view.max_hier()
 
 # left end, in um
-view.zoom_box(db.DBox(-0.5, -0.5, 58.0, 20.2))
-view.save_image(png, 1600, 560)
+view.zoom_box(db.DBox(-0.5, -0.5, 78.0, 20.2))
+view.save_image(png, 1600, 422)
 print(f"wrote {png}")

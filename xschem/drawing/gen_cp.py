@@ -26,9 +26,9 @@ for i, (kind, net) in enumerate(ports):
 s.text(-600, -420, 'Reference: a replica of the VCDL control branch on VCTRL, without its floor resistor. The pump carries 1.125 times', 0.3)
 s.text(-600, -390, 'the controlled part of the cell current, so the per-cycle loop gain goes as T / (R C) and the cell spread cancels.', 0.3)
 column(s, -1300, -300, [
-    p('MPL', 12, 0.5, 'VDD', 'vrl', 'vrl', nf=2, lvt=True, note='as the VCDL control diode'),
-    n('MNC', 20, 0.5, 'vrl', 'sdeg', 'VCTRL', nf=4, lvt=True, note='as the VCDL control device'),
-    r('RDEG', 9, 'sdeg', 'VSS', note='as the VCDL degeneration'),
+    p('MPL', 3, 0.5, 'VDD', 'vrl', 'vrl', lvt=True, note='as the VCDL control diode'),
+    n('MNC', 5, 0.5, 'vrl', 'sdeg', 'VCTRL', lvt=True, note='as the VCDL control device'),
+    r('RDEG', 39.5, 'sdeg', 'VSS', note='as the VCDL degeneration'),
 ])
 s.text(-2000, -420, 'Start-up: with VCTRL below an NMOS threshold the replica is off and the line', 0.3)
 s.text(-2000, -390, 'passes no RREF edge, so RS charges C1 until the detector sees VCTRL rise.', 0.3)
@@ -41,23 +41,23 @@ column(s, -1600, -300, [
     n('MND', 2, 0.5, 'low', 'VSS', 'VCTRL', note='detector'),
 ])
 column(s, -500, -80, [
-    p('MPR', 2.7, 0.5, 'VDD', 'vbn', 'vrl', nf=2, lvt=True, note='0.225 of the replica current'),
-    n('M1', 4, 0.5, 'vbn', 'ref1', 'vbnc', note='cascode unit, as pump'),
-    n('M2', 4, 0.5, 'ref1', 'VSS', 'vbn', note='mirror unit, pump is x5'),
+    p('MPR', 1.46, 0.5, 'VDD', 'vbn', 'vrl', lvt=True, note='sets the pump unit, 78 uA pump at lock'),
+    n('M1', 2, 0.5, 'vbn', 'ref1', 'vbnc', note='cascode unit, one pump finger'),
+    n('M2', 2, 0.5, 'ref1', 'VSS', 'vbn', note='mirror unit, pump is x10'),
 ])
 column(s, -150, -80, [
-    r('R2', 150, 'VDD', 'vbnc', note='feeds the cascode bias diode'),
-    n('M4', 1, 1.6, 'vbnc', 'VSS', 'vbnc', note='long diode sets cascode margin'),
+    r('R2', 300, 'VDD', 'vbnc', note='feeds the cascode bias diode, about 8 uA'),
+    n('M4', 1, 3.2, 'vbnc', 'VSS', 'vbnc', note='long diode sets cascode margin'),
 ])
 column(s, 200, -80, [
-    p('M6', 8, 0.5, 'VDD', 'bp1', 'vbp', note='mirror unit, pump is x5'),
-    p('M7', 8, 0.5, 'bp1', 'vbp', 'vbpc', note='cascode unit, as pump'),
-    n('M8', 4, 0.5, 'vbp', 'bn1', 'vbnc', note='cascode unit copy'),
-    n('M9', 4, 0.5, 'bn1', 'VSS', 'vbn', note='mirror unit copy'),
+    p('M6', 4, 0.5, 'VDD', 'bp1', 'vbp', note='mirror unit, pump is x10'),
+    p('M7', 4, 0.5, 'bp1', 'vbp', 'vbpc', note='cascode unit, one pump finger'),
+    n('M8', 2, 0.5, 'vbp', 'bn1', 'vbnc', note='cascode unit copy'),
+    n('M9', 2, 0.5, 'bn1', 'VSS', 'vbn', note='mirror unit copy'),
 ])
 column(s, 550, -80, [
-    p('M11', 1, 1.6, 'VDD', 'vbpc', 'vbpc', note='long diode sets cascode margin'),
-    r('R3', 150, 'vbpc', 'VSS', note='feeds the PMOS cascode diode'),
+    p('M11', 1, 3.2, 'VDD', 'vbpc', 'vbpc', note='long diode sets cascode margin'),
+    r('R3', 300, 'vbpc', 'VSS', note='feeds the PMOS cascode diode, about 3 uA'),
 ])
 s.text(850, -200, 'Bias decoupling', 0.3)
 column(s, 900, -80, [n('M12', 5, 5, 'VSS', 'VSS', 'vbn', note='holds vbn against switch kick')])
@@ -69,22 +69,22 @@ column(s, 1200, 120, [p('M15', 5, 5, 'VDD', 'VDD', 'vbpc', note='holds vbpc')])
 s.text(-600, 500, 'Current-steering pump: both sources stay on and saturated, and each pulse moves', 0.3)
 s.text(-600, 530, 'current between C1 and the dump node, which the follower holds at C1.', 0.3)
 column(s, -500, 650, [
-    pm('M18', 8, 0.5, 'VDD', 'up1', 'vbp', m=5, note='UP source, five bias units'),
-    pm('M19', 8, 0.5, 'up1', 'upd', 'vbpc', m=5, note='UP cascode, five units'),
+    pm('M18', 4, 0.5, 'VDD', 'up1', 'vbp', m=10, note='UP source, ten bias units, each one finger'),
+    pm('M19', 4, 0.5, 'up1', 'upd', 'vbpc', m=10, note='UP cascode, ten units'),
     pm('M16', 4, 0.15, 'upd', 'c1', 'UPB', m=2, note='UP steering to C1'),
 ])
 column(s, -150, 850, [pm('M17', 4, 0.15, 'upd', 'cm', 'UP', m=2, note='UP steering to the dump node, same size')])
 column(s, -500, 1050, [
     nm('M22', 2, 0.15, 'c1', 'dnd', 'DN', m=2, note='DN steering to C1'),
-    nm('M20', 4, 0.5, 'dnd', 'dn1', 'vbnc', m=5, note='DN cascode, five units'),
-    nm('M21', 4, 0.5, 'dn1', 'VSS', 'vbn', m=5, note='DN source, five bias units'),
+    nm('M20', 2, 0.5, 'dnd', 'dn1', 'vbnc', m=10, note='DN cascode, ten units'),
+    nm('M21', 2, 0.5, 'dn1', 'VSS', 'vbn', m=10, note='DN source, ten bias units, each one finger'),
 ])
 column(s, -150, 1050, [nm('M23', 2, 0.15, 'cm', 'dnd', 'DNB', m=2, note='DN steering to the dump node, same size')])
 
 # ---------------------------------------------------------------- dump node
 s.text(300, 500, 'Dump node follows C1, so the source drains see no step when a pulse starts', 0.3)
 place(s, 'xschem/cpbuf.sym', 450, 650, 'name=xbuf', {'INP': 'c1', 'INN': 'cm', 'VBN': 'vbn', 'OUT': 'cm', 'VDD': 'VDD', 'VSS': 'VSS'})
-s.text(350, 740, 'unity-gain follower, 20 uA; phase margin on its own bench', 0.16)
+s.text(350, 740, 'unity-gain follower, 16 uA (two bias units); phase margin on its own bench', 0.16)
 column(s, 800, 650, [n('M28', 20, 10, 'VSS', 'VSS', 'cm', nf=2, note='1.7 pF holds the dump node over a pulse')])
 
 # ---------------------------------------------------------------- preset

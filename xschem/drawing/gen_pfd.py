@@ -24,11 +24,10 @@ f.write(os.path.join(ROOT, 'xschem', 'pfd_flop.sch'))
 symbol(os.path.join(ROOT, 'xschem', 'pfd_flop.sym'), 'pfd_flop', [('CK', 'in'), ('RB', 'in')],
        [('Q', 'out'), ('QB', 'out'), ('VDD', 'inout'), ('VSS', 'inout')])
 
-# ---------------------------------------------------------------- sampler and transition leg
+# ---------------------------------------------------------------- tap sampler
 c = Sheet()
-c.text(-600, -560, 'pfd_count.sch: tap sampler with its transition leg', 0.4)
-ports = [('ipin', 'D'), ('ipin', 'CK'), ('ipin', 'CKB'), ('ipin', 'PS'), ('ipin', 'PSB'),
-         ('opin', 'S'), ('opin', 'SB'), ('iopin', 'SUM'), ('iopin', 'FOOT'), ('iopin', 'VDD'), ('iopin', 'VSS')]
+c.text(-600, -560, 'pfd_sample.sch: tap sampler latch', 0.4)
+ports = [('ipin', 'D'), ('ipin', 'CK'), ('ipin', 'CKB'), ('opin', 'S'), ('opin', 'SB'), ('iopin', 'VDD'), ('iopin', 'VSS')]
 for i, (kind, net) in enumerate(ports):
     c.port(kind, -560, -500 + 30 * i, net)
 c.text(-600, -120, 'Latch, transparent while CK is low, so it holds the taps as RREF rises', 0.25)
@@ -37,22 +36,15 @@ column(c, -300, 0, [
     p('MP2', 0.84, 0.15, 'x1', 'SB', 'CK'),
     n('MN2', 0.42, 0.15, 'SB', 'x2', 'CKB'),
     n('MN1', 0.42, 0.15, 'x2', 'VSS', 'D')])
-inverter(c, 0, 100, '3', 'SB', 'S', 0.84, 0.42, note='drives two leg gates')
+inverter(c, 0, 100, '3', 'SB', 'S', 0.84, 0.42, note='drives the count gates')
 column(c, 300, 0, [
     p('MP4', 0.42, 0.15, 'VDD', 'x3', 'S', note='weak keeper'),
     p('MP5', 0.42, 0.15, 'x3', 'SB', 'CKB'),
     n('MN5', 0.42, 0.15, 'SB', 'x4', 'CK'),
     n('MN4', 0.42, 0.15, 'x4', 'VSS', 'S')])
-c.text(-600, 550, 'Transition leg: one unit of current from SUM while S differs from the previous sample', 0.25)
-column(c, -300, 650, [
-    n('MN6', 0.42, 2, 'SUM', 'y1', 'S', note='long devices set the unit current'),
-    n('MN7', 0.42, 2, 'y1', 'FOOT', 'PSB')])
-column(c, 100, 650, [
-    n('MN8', 0.42, 2, 'SUM', 'y2', 'SB'),
-    n('MN9', 0.42, 2, 'y2', 'FOOT', 'PS')])
-c.write(os.path.join(ROOT, 'xschem', 'pfd_count.sch'))
-symbol(os.path.join(ROOT, 'xschem', 'pfd_count.sym'), 'pfd_count', [('D', 'in'), ('CK', 'in'), ('CKB', 'in'), ('PS', 'in'), ('PSB', 'in')],
-       [('S', 'out'), ('SB', 'out'), ('SUM', 'inout'), ('FOOT', 'inout'), ('VDD', 'inout'), ('VSS', 'inout')])
+c.write(os.path.join(ROOT, 'xschem', 'pfd_sample.sch'))
+symbol(os.path.join(ROOT, 'xschem', 'pfd_sample.sym'), 'pfd_sample', [('D', 'in'), ('CK', 'in'), ('CKB', 'in')],
+       [('S', 'out'), ('SB', 'out'), ('VDD', 'inout'), ('VSS', 'inout')])
 
 # ---------------------------------------------------------------- detector
 s = Sheet()
@@ -89,38 +81,46 @@ inverter(s, 50, 550, '13', 'delay1', 'delay2', 0.42, 0.42, note='reset delay')
 inverter(s, 300, 550, '14', 'delay2', 'delay3', 0.42, 0.42, note='reset delay')
 inverter(s, 550, 550, '15', 'delay3', 'delay4', 0.42, 0.42, note='reset delay')
 nand2(s, 800, 550, '16', 'delay4', 'ens', 'reset_x', note='holds flops while ENS low')
-nor2(s, 1100, 550, '17', 'reset_x', 'VSS', 'rst_up_b', note='as the DN reset, input b unused')
+nor2(s, 1100, 550, '17', 'reset_x', 'skip', 'rst_up_b', note='as the DN reset, b skips one RREF edge')
 nor2(s, 1450, 550, '32', 'reset_x', 'harm', 'rst_dn_b', note='holds the DN flop clear while forced')
 
-s.text(-600, 900, 'Harmonic block: P1 to P9 sampled on RREF. Every neighbour pair that differs sinks one unit from SUM while RREF', 0.3)
-s.text(-600, 930, 'is high, against a mirror of 2.5 units. Three transitions or more pull SUM low, which holds the DN flop clear,', 0.3)
-s.text(-600, 960, 'so the UP flop is never reset and UP stays on until the line is shorter than one period.', 0.3)
+s.text(-600, 900, 'Harmonic block: P1 to P9 sampled on RREF. A line of one period shows at most one run of high samples, so a', 0.3)
+s.text(-600, 930, 'rising step after an earlier high sample means a harmonic (three transitions or more). The count is registered', 0.3)
+s.text(-600, 960, 'as RREF falls and holds the DN flop clear for a period, so UP stays on while the line is too long.', 0.3)
 inverter(s, 2000, -150, '33', 'ck_sample', 'ck_sample_b', 1.65, 0.65, note='sampler clock complement')
 for k in range(1, 10):
-    if k == 1:
-        prev, prevb, sum_net, foot = 'VDD', 'VDD', 'ref_d', 'ref_foot'
-    else:
-        prev, prevb, sum_net, foot = f'smp{k - 1}', f'smpb{k - 1}', 'sum', 'sum_foot'
-    place(s, 'xschem/pfd_count.sym', -400 + 320 * (k - 1), 1100, f'name=xs{k}',
-          {'D': f'P[{k}]', 'CK': 'ck_sample', 'CKB': 'ck_sample_b', 'PS': prev, 'PSB': prevb,
-           'S': f'smp{k}', 'SB': f'smpb{k}', 'SUM': sum_net, 'FOOT': foot, 'VDD': 'VDD', 'VSS': 'VSS'})
-s.text(-600, 1260, 'the first leg has both previous inputs high, so exactly one of its paths conducts: it is the reference unit', 0.16)
-column(s, -400, 1400, [
-    p('MPR1', 0.84, 1, 'VDD', 'ref_d', 'ref_d', note='mirror diode, two units'),
-    ])
-column(s, -200, 1400, [p('MPR2', 0.84, 1, 'VDD', 'ref_d', 'ref_d')])
-for k in range(5):
-    column(s, 0 + 200 * k, 1400, [p(f'MPL{k + 1}', 0.84, 1, 'VDD', 'sum', 'ref_d',
-                                    note='load, five units: 2.5 legs' if k == 0 else None)])
-column(s, 1100, 1400, [n('MNF1', 4, 0.15, 'ref_foot', 'VSS', 'ck_sample', note='reference footer, RREF high')])
-column(s, 1300, 1400, [n('MNF2', 4, 0.15, 'sum_foot', 'VSS', 'ck_sample', note='leg footer, RREF high')])
-inverter(s, 1550, 1400, '34', 'sum', 'many', 0.42, 0.42, note='threshold')
-nand2(s, -500, 1650, '18', 'many', 'ens', 'harm_b', note='no forcing before release')
+    place(s, 'xschem/pfd_sample.sym', -400 + 320 * (k - 1), 1100, f'name=xs{k}',
+          {'D': f'P[{k}]', 'CK': 'ck_sample', 'CKB': 'ck_sample_b', 'S': f'smp{k}', 'SB': f'smpb{k}',
+           'VDD': 'VDD', 'VSS': 'VSS'})
+seen = {1: 'smp1'}
+for k in range(2, 8):
+    seen[k] = f'seen{k}'
+    place(s, 'sky130_stdcells/or2_1.sym', -400 + 250 * (k - 2), 1300, f'name=xseen{k} {STD}',
+          {'A': seen[k - 1], 'B': f'smp{k}', 'X': seen[k]})
+for k in range(3, 10):
+    place(s, 'sky130_stdcells/and3_1.sym', -400 + 250 * (k - 3), 1450, f'name=xrun{k} {STD}',
+          {'A': f'smp{k}', 'B': f'smpb{k - 1}', 'C': seen[k - 2], 'X': f'run{k}'})
+place(s, 'sky130_stdcells/or4_1.sym', 1500, 1300, f'name=xmany1 {STD}',
+      {'A': 'run3', 'B': 'run4', 'C': 'run5', 'D': 'run6', 'X': 'many_a'})
+place(s, 'sky130_stdcells/or3_1.sym', 1500, 1450, f'name=xmany2 {STD}',
+      {'A': 'run7', 'B': 'run8', 'C': 'run9', 'X': 'many_b'})
+place(s, 'sky130_stdcells/or2_1.sym', 1800, 1375, f'name=xmany3 {STD}',
+      {'A': 'many_a', 'B': 'many_b', 'X': 'many'})
+place(s, 'sky130_stdcells/dfxtp_1.sym', 2100, 1375, f'name=xharm {STD}',
+      {'CLK': 'ck_sample_b', 'D': 'many', 'Q': 'many_q'})
+nand2(s, -500, 1650, '18', 'many_q', 'ens', 'harm_b', note='no forcing before release')
 inverter(s, -200, 1650, '19', 'harm_b', 'harm', 0.84, 0.42, note='force')
-c1 = s.inst('devices/capa.sym', 100, 1700, 'name=C6 m=1 value=2f')
-s.label(c1.p('p'), 'sum', dy=-10, left=False)
-s.label(c1.p('m'), 'VSS', dy=10, left=False)
-s.text(60, 1760, 'wire of SUM along nine cells', 0.16)
+
+s.text(-600, 1800, 'Edge skip: P3, P5 and P7 low as RREF rises and P5 high as it falls mean a line shorter than two thirds of a period.', 0.3)
+s.text(-600, 1830, 'The UP flop is then held clear through one RREF edge, once, so that each FB edge pairs with the RREF edge after it.', 0.3)
+nandn(s, 400, 1650, 'K', ['P[5]', 'smpb3', 'smpb5', 'smpb7'], 'short_b', note='P5 live, the others held')
+inverter(s, 950, 1650, '35', 'short_b', 'short', 0.84, 0.42, note='minimum inverter')
+place(s, 'sky130_stdcells/dfxtp_1.sym', 1300, 1700, f'name=xshort1 {STD}',
+      {'CLK': 'ck_sample_b', 'D': 'short', 'Q': 'short1'})
+place(s, 'sky130_stdcells/dfxtp_1.sym', 1600, 1700, f'name=xshort2 {STD}',
+      {'CLK': 'ck_sample_b', 'D': 'short1', 'Q': 'short2'})
+place(s, 'sky130_stdcells/and3b_1.sym', 1900, 1700, f'name=xskip {STD}',
+      {'A_N': 'short2', 'B': 'short1', 'C': 'ens', 'X': 'skip'})
 
 s.text(-600, 1950, 'Output buffers to the pump switch gates', 0.3)
 inverter(s, -500, 2100, '20', 'q_up', 'up_m', 1.65, 0.65, note='buffer first stage')

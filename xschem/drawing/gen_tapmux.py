@@ -36,7 +36,7 @@ inverter(s, 1900, 400, 'R1', 'RRN', 'RRI', 0.84, 0.42, note='as FB buffer')
 inverter(s, 2150, 400, 'R2', 'RRI', 'RREF', 2, 1, note='as FB buffer')
 
 # ---------------------------------------------------------------- equal tap loads
-s.text(-600, 900, 'Tap loads: every tap and REFB drives three NAND2 inputs (two top, one bottom) and one sampler input.', 0.3)
+s.text(-600, 900, 'Tap loads: every tap and REFB drives three NAND2 inputs (two top, one bottom), one sampler input and one skip gate input.', 0.3)
 s.text(-600, 930, 'The PFD samples P1 to P9; an inverter of the sampler input pair stands in on P10 to P12 and REFB.', 0.3)
 x = -500
 for k in list(range(1, 9)) + [11, 12]:
@@ -50,5 +50,10 @@ nand2(s, x, 1000, 'DR', 'VDD', 'REFB', 'dzr', note='dummy, bottom input of REFB'
 x = -500
 for k, tap in ((10, 'P[10]'), (11, 'P[11]'), (12, 'P[12]'), (0, 'REFB')):
     inverter(s, x, 1700, f'Q{k}', tap, f'sq{k}', 0.84, 0.42, note='as the sampler input pair')
+    x += 300
+s.text(-600, 1950, 'P5 also drives one input of the PFD edge-skip gate, so every other tap and REFB carries the same gate input.', 0.3)
+x = -500
+for k, tap in [(k, f'P[{k}]') for k in range(1, 13) if k != 5] + [(0, 'REFB')]:
+    inverter(s, x, 2050, f'K{k}', tap, f'kz{k}', 0.84, 1.26, note='as the skip gate input')
     x += 300
 s.write(os.path.join(ROOT, 'xschem', 'tapmux.sch'))

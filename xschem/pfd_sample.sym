@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 130 60 130 {}
-L 4 -60 -10 -60 130 {}
-L 4 60 -10 60 130 {}
+L 4 -60 90 60 90 {}
+L 4 -60 -10 -60 90 {}
+L 4 60 -10 60 90 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=D dir=in}
 L 4 -80 10 -60 10 {}
 T {D} -55 4 0 0 0.2 0.2 {}
@@ -20,29 +20,17 @@ T {CK} -55 24 0 0 0.2 0.2 {}
 B 5 -82.5 47.5 -77.5 52.5 {name=CKB dir=in}
 L 4 -80 50 -60 50 {}
 T {CKB} -55 44 0 0 0.2 0.2 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=PS dir=in}
-L 4 -80 70 -60 70 {}
-T {PS} -55 64 0 0 0.2 0.2 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=PSB dir=in}
-L 4 -80 90 -60 90 {}
-T {PSB} -55 84 0 0 0.2 0.2 {}
 B 5 77.5 7.5 82.5 12.5 {name=S dir=out}
 L 4 60 10 80 10 {}
 T {S} 55 4 0 1 0.2 0.2 {}
 B 5 77.5 27.5 82.5 32.5 {name=SB dir=out}
 L 4 60 30 80 30 {}
 T {SB} 55 24 0 1 0.2 0.2 {}
-B 5 77.5 47.5 82.5 52.5 {name=SUM dir=inout}
+B 5 77.5 47.5 82.5 52.5 {name=VDD dir=inout}
 L 4 60 50 80 50 {}
-T {SUM} 55 44 0 1 0.2 0.2 {}
-B 5 77.5 67.5 82.5 72.5 {name=FOOT dir=inout}
+T {VDD} 55 44 0 1 0.2 0.2 {}
+B 5 77.5 67.5 82.5 72.5 {name=VSS dir=inout}
 L 4 60 70 80 70 {}
-T {FOOT} 55 64 0 1 0.2 0.2 {}
-B 5 77.5 87.5 82.5 92.5 {name=VDD dir=inout}
-L 4 60 90 80 90 {}
-T {VDD} 55 84 0 1 0.2 0.2 {}
-B 5 77.5 107.5 82.5 112.5 {name=VSS dir=inout}
-L 4 60 110 80 110 {}
-T {VSS} 55 104 0 1 0.2 0.2 {}
-T {@symname} -50 135 0 0 0.2 0.2 {}
+T {VSS} 55 64 0 1 0.2 0.2 {}
+T {@symname} -50 95 0 0 0.2 0.2 {}
 T {@name} -50 -30 0 0 0.2 0.2 {}

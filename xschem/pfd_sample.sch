@@ -4,19 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {pfd_count.sch: tap sampler with its transition leg} -600 -560 0 0 0.4 0.4 {}
+T {pfd_sample.sch: tap sampler latch} -600 -560 0 0 0.4 0.4 {}
 T {Written by xschem/drawing/gen_pfd.py. Edit the script and rerun it.} -600 -510 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -500 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -560 -470 0 0 {name=p2 lab=CK}
 C {devices/ipin.sym} -560 -440 0 0 {name=p3 lab=CKB}
-C {devices/ipin.sym} -560 -410 0 0 {name=p4 lab=PS}
-C {devices/ipin.sym} -560 -380 0 0 {name=p5 lab=PSB}
-C {devices/opin.sym} -560 -350 0 0 {name=p6 lab=S}
-C {devices/opin.sym} -560 -320 0 0 {name=p7 lab=SB}
-C {devices/iopin.sym} -560 -290 0 0 {name=p8 lab=SUM}
-C {devices/iopin.sym} -560 -260 0 0 {name=p9 lab=FOOT}
-C {devices/iopin.sym} -560 -230 0 0 {name=p10 lab=VDD}
-C {devices/iopin.sym} -560 -200 0 0 {name=p11 lab=VSS}
+C {devices/opin.sym} -560 -410 0 0 {name=p4 lab=S}
+C {devices/opin.sym} -560 -380 0 0 {name=p5 lab=SB}
+C {devices/iopin.sym} -560 -350 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -560 -320 0 0 {name=p7 lab=VSS}
 T {Latch, transparent while CK is low, so it holds the taps as RREF rises} -600 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 0 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -280 -30 -280 -40 {lab=VDD}
@@ -70,7 +66,7 @@ N 20 230 20 240 {lab=VSS}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l18 sig_type=std_logic lab=VSS}
 N 20 200 40 200 {lab=VSS}
 C {devices/lab_pin.sym} 40 200 0 1 {name=l19 sig_type=std_logic lab=VSS}
-T {drives two leg gates} -40 250 0 0 0.16 0.16 {}
+T {drives the count gates} -40 250 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 320 -30 320 -40 {lab=VDD}
 C {devices/lab_pin.sym} 320 -40 0 1 {name=l20 sig_type=std_logic lab=VDD}
@@ -105,39 +101,3 @@ N 320 300 340 300 {lab=VSS}
 C {devices/lab_pin.sym} 340 300 0 1 {name=l31 sig_type=std_logic lab=VSS}
 N 320 330 320 340 {lab=VSS}
 C {devices/lab_pin.sym} 320 340 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {Transition leg: one unit of current from SUM while S differs from the previous sample} -600 550 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 650 0 0 {name=MN6 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N -280 620 -280 610 {lab=SUM}
-C {devices/lab_pin.sym} -280 610 0 1 {name=l33 sig_type=std_logic lab=SUM}
-N -320 650 -340 650 {lab=S}
-C {devices/lab_pin.sym} -340 650 0 0 {name=l34 sig_type=std_logic lab=S}
-N -280 650 -260 650 {lab=VSS}
-C {devices/lab_pin.sym} -260 650 0 1 {name=l35 sig_type=std_logic lab=VSS}
-T {long devices set the unit current} -240 620 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 750 0 0 {name=MN7 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N -280 680 -280 720 {}
-N -280 680 -320 680 {lab=y1}
-C {devices/lab_pin.sym} -320 680 0 0 {name=l36 sig_type=std_logic lab=y1}
-N -320 750 -340 750 {lab=PSB}
-C {devices/lab_pin.sym} -340 750 0 0 {name=l37 sig_type=std_logic lab=PSB}
-N -280 750 -260 750 {lab=VSS}
-C {devices/lab_pin.sym} -260 750 0 1 {name=l38 sig_type=std_logic lab=VSS}
-N -280 780 -280 790 {lab=FOOT}
-C {devices/lab_pin.sym} -280 790 0 1 {name=l39 sig_type=std_logic lab=FOOT}
-C {sky130_fd_pr/nfet_01v8.sym} 100 650 0 0 {name=MN8 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 120 620 120 610 {lab=SUM}
-C {devices/lab_pin.sym} 120 610 0 1 {name=l40 sig_type=std_logic lab=SUM}
-N 80 650 60 650 {lab=SB}
-C {devices/lab_pin.sym} 60 650 0 0 {name=l41 sig_type=std_logic lab=SB}
-N 120 650 140 650 {lab=VSS}
-C {devices/lab_pin.sym} 140 650 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 750 0 0 {name=MN9 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 120 680 120 720 {}
-N 120 680 80 680 {lab=y2}
-C {devices/lab_pin.sym} 80 680 0 0 {name=l43 sig_type=std_logic lab=y2}
-N 80 750 60 750 {lab=PS}
-C {devices/lab_pin.sym} 60 750 0 0 {name=l44 sig_type=std_logic lab=PS}
-N 120 750 140 750 {lab=VSS}
-C {devices/lab_pin.sym} 140 750 0 1 {name=l45 sig_type=std_logic lab=VSS}
-N 120 780 120 790 {lab=FOOT}
-C {devices/lab_pin.sym} 120 790 0 1 {name=l46 sig_type=std_logic lab=FOOT}

@@ -12,7 +12,7 @@ two cells a stage, so the step follows the locked stage delay at every corner an
 the step.
 
 ```
- REF --[buffer]--+--> VCDL: pre-stage, 12 stages of 2 cells, dummy --P9,P10--> TAPMUX --FB--> PFD --UP/DN--> CP --C1--R--C2
+ REF --[buffer]--+--> VCDL: pre-stage, 11 stages of 2 cells ---------P9,P10--> TAPMUX --FB--> PFD --UP/DN--> CP --C1--R--C2
                  |                   | P1..P9 (harmonic block)   P10B          ^ SEL     ^ RREF                     | VCTRL
                  +--REFB-------------|---------------------------|-------------+---------+                          v
                                      |                           +--> DSM (WORD) --> kit flip-flop --> SEL   bias generator
@@ -29,8 +29,10 @@ doc/crossed_corners.rst, and the notes on each design failure met while building
 
 The rows of the specification below come from one clean-clone run of `.ci/run` on this revision (WORD = 64),
 beside a copy of the shared folder, with an empty HOME on the 8-core machine. The whole-circuit rows ran on the
-schematic netlists, with the lanes' vernier from its schematic, and vernier_step ran on the extracted layout of
-the vernier core. No figure comes from the model, which is not built yet.
+schematic netlists, with the lanes' vernier from its schematic, so the vernier's layout does not enter them. The
+vernier_step row ran on the extracted layout of the vernier core, in a later `signoff run signoff/vernier.toml` on
+the same machine after the row was redrawn with its stages interleaved in pairs. That run was not made from a
+clean clone. No figure comes from the model, which is not built yet.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -44,15 +46,22 @@ the vernier core. No figure comes from the model, which is not built yet.
 | stability | overshoot of the full-code delay (%) | at most 10 | 11.55 | 3.15 | 7.32 | open |
 | startup | period ratio from an empty filter, EN high | 0.98 to 1.02 | 0.4916 | 1.0166 | 0.9957 | open |
 | linearity | largest DNL, 8 fixed-seed samples (LSB) | at most 0.5 | 0.051 to 0.089, all monotonic |  |  | met |
-| vernier_step | step of the extracted vernier at t_D = 5 ns / 9.5 (ps) | 9.5 to 10.5 | 9.875 | 9.579 | 9.660 | met |
+| vernier_step | step of the extracted vernier at t_D = 5 ns / 9.5 (ps) | 9.5 to 10.5 | 9.794 | 9.517 | 9.704 | met |
 | agreement | model against transistors (ps) | at most 1 | not built |  |  | open |
 | logic rows | modulator bench, setup, hold, route |  | not built |  |  | open |
 
 The lock bench runs at reltol 3e-4, and its edge-to-edge noise (0.21, 0.11 and 0.13 ps at the three corners) is
 part of the dither figure. Step sigma over the 8 linearity samples reads 0.30 to 0.48 ps, and the LSB 10.16 to
-10.40 ps. The planted start-up fault cannot be judged yet, because the clean design misses the startup row at typical. The
-planted layout fault is caught by LVS, and signoff/vernier.toml ends SIGNOFF PASS: zero DRC errors in Magic's full
-rules and KLayout's deck, LVS matched (234 devices, 21 ports), 836 fF of extracted wiring, 7,004 um2.
+10.40 ps. The planted start-up fault cannot be judged yet, because the clean design misses the startup row at typical.
+
+In the vernier run the planted layout fault is caught by LVS, and signoff/vernier.toml ends SIGNOFF PASS with zero
+DRC errors in Magic's full rules and KLayout's deck, LVS matched on 234 devices and 21 ports, 863 fF of extracted
+wiring and 7,084 um2. The row shares one load block between the two stages of each pair, with the load units and
+dC of both stages on one centroid (datasheet section 6.4). Each stage node carries 12.9 fF of extracted wiring in the
+odd stages and 13.4 fF in the even ones, against 11.4 to 11.7 fF when the stages stood one after the other. The
+step at slow_cold moved from 9.579 to 9.517 ps with the new row and is now 0.017 ps above its limit. The steps of
+the rising and falling data edges are 9.794 and 9.833 ps at typical, 9.517 and 9.567 ps at slow_cold, and 9.719
+and 9.704 ps at fast_hot.
 
 `signoff run` runs only the benches that a row uses. The block benches (vcdl_block, pfd_block, cp_block,
 cpbuf_stability, tapmux_block, dsm_cosim, thermo_block, lanebias_block) and code_change are therefore not run in CI.
@@ -65,10 +74,11 @@ vernier's DRC, LVS and extraction took 14 s more. A 2-core machine needs about 8
 That run ended SIGNOFF FAIL for signoff/deskew.toml because the pending list still named rows that it met
 (function_corners, lock, supply) and lacked power, stability, startup and the start-up fault; the list was then
 set from its figures. The CPU sum failed to read the start-up fault's own summary log, which `make cputime` now
-reads through; the sum above is from that fixed command on the same run's logs.
+reads through; the sum above is from that fixed command on the same run's logs. The later vernier run took 5.1
+minutes of wall time and 14.1 CPU minutes of simulation over its three vernier_step logs.
 
-The plots are doc/plots/lock_typical.png (the lock at typical from the same run) and doc/plots/vernier_layout.png
-(the left end of the drawn vernier row).
+The plots are doc/plots/lock_typical.png (the lock at typical from the clean-clone run) and doc/plots/vernier_layout.png
+(the left end of the drawn vernier row up to the first stage pair, from the layout that the vernier run judged).
 
 ## Commands
 

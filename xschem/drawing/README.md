@@ -8,7 +8,7 @@ folder with `python3 xschem/drawing/gen_NAME.py`, then `make netlist`.
 |---|---|
 | gen_cp.py | cp.sch |
 | gen_cpbuf.py | cpbuf.sch, cpbuf.sym |
-| gen_pfd.py | pfd.sch, pfd_flop.sch, pfd_flop.sym, pfd_count.sch, pfd_count.sym |
+| gen_pfd.py | pfd.sch, pfd_flop.sch, pfd_flop.sym, pfd_sample.sch, pfd_sample.sym |
 | gen_tapmux.py | tapmux.sch |
 | gen_vcdl.py | vcdl.sch, vcdl_tap.sch, vcdl_tap.sym |
 
