@@ -82,14 +82,14 @@ C {devices/lab_pin.sym} -1560 -200 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {detector} -1540 -230 0 0 0.16 0.16 {}
 N -1580 -170 -1580 -160 {lab=VSS}
 C {devices/lab_pin.sym} -1580 -160 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -80 0 0 {name=MPR L=0.5 W=1.46 nf=1 mult=1 ad=0.4234 as=0.4234 pd=3.5 ps=3.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -80 0 0 {name=MPR L=0.5 W=0.88 nf=1 mult=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -480 -110 -480 -120 {lab=VDD}
 C {devices/lab_pin.sym} -480 -120 0 1 {name=l22 sig_type=std_logic lab=VDD}
 N -520 -80 -540 -80 {lab=vrl}
 C {devices/lab_pin.sym} -540 -80 0 0 {name=l23 sig_type=std_logic lab=vrl}
 N -480 -80 -460 -80 {lab=VDD}
 C {devices/lab_pin.sym} -460 -80 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {sets the pump unit, 78 uA pump at lock} -440 -110 0 0 0.16 0.16 {}
+T {sets the pump unit, 47 uA pump at lock: per-cycle gain 0.2 at typical} -440 -110 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 20 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -480 -50 -480 -10 {}
 N -480 -50 -520 -50 {lab=vbn}
@@ -316,7 +316,7 @@ N 530 680 550 680 {lab=VDD}
 C {devices/lab_pin.sym} 550 680 0 1 {name=l103 sig_type=std_logic lab=VDD}
 N 530 700 550 700 {lab=VSS}
 C {devices/lab_pin.sym} 550 700 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {unity-gain follower, 16 uA (two bias units); phase margin on its own bench} 350 740 0 0 0.16 0.16 {}
+T {unity-gain follower, 16 uA (3.3 bias units); phase margin on its own bench} 350 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 650 0 0 {name=M28 L=10 W=20 nf=2 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 820 620 820 610 {lab=VSS}
 C {devices/lab_pin.sym} 820 610 0 1 {name=l105 sig_type=std_logic lab=VSS}

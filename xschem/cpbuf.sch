@@ -47,7 +47,7 @@ N 280 100 260 100 {lab=INN}
 C {devices/lab_pin.sym} 260 100 0 0 {name=l11 sig_type=std_logic lab=INN}
 N 320 100 340 100 {lab=VSS}
 C {devices/lab_pin.sym} 340 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MT L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MT L=0.5 W=6.7 nf=1 mult=1 ad=1.943 as=1.943 pd=13.98 ps=13.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 320 130 320 170 {}
 N 320 130 280 130 {lab=tail}
 C {devices/lab_pin.sym} 280 130 0 0 {name=l13 sig_type=std_logic lab=tail}
@@ -55,6 +55,6 @@ N 280 200 260 200 {lab=VBN}
 C {devices/lab_pin.sym} 260 200 0 0 {name=l14 sig_type=std_logic lab=VBN}
 N 320 200 340 200 {lab=VSS}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {two pump bias units, 16 uA: slews the dump node after C1 at 9 mV/ns} 360 170 0 0 0.16 0.16 {}
+T {3.3 pump bias units, 16 uA: slews the dump node after C1 at 9 mV/ns} 360 170 0 0 0.16 0.16 {}
 N 320 230 320 240 {lab=VSS}
 C {devices/lab_pin.sym} 320 240 0 1 {name=l16 sig_type=std_logic lab=VSS}

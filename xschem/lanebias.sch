@@ -18,18 +18,18 @@ N -60 -60 0 -60 {lab=VBN}
 N 0 -60 0 -30 {lab=VBN}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RN
 W=0.69
-L=10.2
+L=25.6
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {5.3 kOhm} 30 -20 0 0 0.16 0.16 {}
+T {13.3 kOhm: at the loop's crossover the lane caps hide behind it} 30 -20 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VSS}
 N 0 30 0 60 {lab=VBNF}
 N 0 60 0 90 {lab=VBNF}
 N 0 60 100 60 {lab=VBNF}
 C {devices/lab_pin.sym} 100 60 0 1 {name=l3 lab=VBNF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 120 0 0 {name=CN model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-T {2.6 pF, plus about 0.45 pF of starve gates,
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 120 0 0 {name=CN model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
+T {0.75 pF, plus about 0.45 pF of starve gates,
 sets 16 ns. MIM, because a MOS gate near
 0.7 V loses much of its capacitance.} 30 100 0 0 0.16 0.16 {}
 N 0 150 0 180 {lab=VSS}
@@ -41,7 +41,7 @@ N 400 -60 460 -60 {lab=VBP}
 N 460 -60 460 -30 {lab=VBP}
 C {sky130_fd_pr/res_high_po.sym} 460 0 0 0 {name=RP
 W=0.69
-L=10.2
+L=25.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -51,8 +51,8 @@ N 460 30 460 60 {lab=VBPF}
 N 460 60 460 90 {lab=VBPF}
 N 460 60 560 60 {lab=VBPF}
 C {devices/lab_pin.sym} 560 60 0 1 {name=l7 lab=VBPF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 120 0 0 {name=CP model=cap_mim_m3_1 W=34.2 L=34.2 MF=1 spiceprefix=X}
-T {2.34 pF to VDD, because VBPF is referred to VDD.
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 120 0 0 {name=CP model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+T {0.49 pF to VDD, because VBPF is referred to VDD.
 Smaller than CN by the P starve gates' extra
 0.26 pF, so both rails settle together at typical.} 490 100 0 0 0.16 0.16 {}
 N 460 150 460 180 {lab=VDD}

@@ -41,7 +41,7 @@ column(s, -1600, -300, [
     n('MND', 2, 0.5, 'low', 'VSS', 'VCTRL', note='detector'),
 ])
 column(s, -500, -80, [
-    p('MPR', 1.46, 0.5, 'VDD', 'vbn', 'vrl', lvt=True, note='sets the pump unit, 78 uA pump at lock'),
+    p('MPR', 0.88, 0.5, 'VDD', 'vbn', 'vrl', lvt=True, note='sets the pump unit, 47 uA pump at lock: per-cycle gain 0.2 at typical'),
     n('M1', 2, 0.5, 'vbn', 'ref1', 'vbnc', note='cascode unit, one pump finger'),
     n('M2', 2, 0.5, 'ref1', 'VSS', 'vbn', note='mirror unit, pump is x10'),
 ])
@@ -84,7 +84,7 @@ column(s, -150, 1050, [nm('M23', 2, 0.15, 'cm', 'dnd', 'DNB', m=2, note='DN stee
 # ---------------------------------------------------------------- dump node
 s.text(300, 500, 'Dump node follows C1, so the source drains see no step when a pulse starts', 0.3)
 place(s, 'xschem/cpbuf.sym', 450, 650, 'name=xbuf', {'INP': 'c1', 'INN': 'cm', 'VBN': 'vbn', 'OUT': 'cm', 'VDD': 'VDD', 'VSS': 'VSS'})
-s.text(350, 740, 'unity-gain follower, 16 uA (two bias units); phase margin on its own bench', 0.16)
+s.text(350, 740, 'unity-gain follower, 16 uA (3.3 bias units); phase margin on its own bench', 0.16)
 column(s, 800, 650, [n('M28', 20, 10, 'VSS', 'VSS', 'cm', nf=2, note='1.7 pF holds the dump node over a pulse')])
 
 # ---------------------------------------------------------------- preset

@@ -17,7 +17,7 @@ column(s, 0, 0, [
 column(s, 300, 0, [
     p('M4', 8, 2, 'VDD', 'OUT', 'd1', nf=2, lvt=True),
     n('M2', 8, 2, 'OUT', 'tail', 'INN', nf=2, lvt=True),
-    n('MT', 4, 0.5, 'tail', 'VSS', 'VBN', note='two pump bias units, 16 uA: slews the dump node after C1 at 9 mV/ns'),
+    n('MT', 6.7, 0.5, 'tail', 'VSS', 'VBN', note='3.3 pump bias units, 16 uA: slews the dump node after C1 at 9 mV/ns'),
 ])
 s.write(os.path.join(ROOT, 'xschem', 'cpbuf.sch'))
 symbol(os.path.join(ROOT, 'xschem', 'cpbuf.sym'), 'cpbuf',
