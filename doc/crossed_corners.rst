@@ -25,11 +25,17 @@ generators committed beside the sheets they write" (revision 2 cell, loop and la
 CI changes that followed it, which do not touch these benches. The vernier_block figures are read at t_D = 5 ns /
 9.5.
 
+The bias generator, the pump's reference and current and the lane filter changed after these runs (failure notes
+"Power over its budget at typical" and "Overshoot from the lanes' filter capacitors on the bias rails"), and the
+crossed corners have not been run again on them.
+
 The first run of pfd_block forced UP for 62% of the time at ss_hot with the line at the fundamental, and lost the
 DN pulse at ff_cold_low, because the harmonic count was read while the samplers were still settling after the RREF
-edge. With the count registered as RREF falls (failure note "Start-up stuck with the line near half a period"),
-pfd_block was rerun at those two corners with ``signoff sim benches/crossed.toml pfd_block``, and its ss_hot and
-ff_cold_low columns come from that run, on the schematic. It also gained the edge-skip case, which the other two
+edge, and because its analog threshold sat between one and two transitions. With the count made static logic and
+registered as RREF falls (failure note "Start-up stuck with the line near half a period"), pfd_block was rerun at
+those two corners with ``signoff sim benches/crossed.toml pfd_block``, and its ss_hot and ff_cold_low columns come
+from that run, on the schematic. The bench also gained the edge-skip case and a case with the taps at 1.1 times
+the fundamental (UP share 0.125 at ss_hot and 0.085 at ff_cold_low, the reset pulse alone), which the other two
 corners have not run.
 
 The cp_block row was rerun alone on the same schematic netlists, once at each corner with ``signoff sim
@@ -71,8 +77,8 @@ worst mismatch at the top of the window at all four corners, where the UP source
      - 0.133
      - 0.063
    * - pfd_block: in-phase offset (ps)
-     - -5.78
-     - +6.67
+     - -5.80
+     - +6.70
      - -3.79
      - +5.56
    * - pfd_block: DN share, line at half the fundamental
