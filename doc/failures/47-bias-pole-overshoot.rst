@@ -22,8 +22,14 @@ pump current x 0.45                                         2.2 %       254 ns  
 pump current x 0.6, lane filter 13.3 kOhm into 1.2 pF       1.9 %       189 ns   0.46    2.41
 ==========================================================  ==========  =======  ======  =====
 
-Fix: the last row. The lane filter keeps its 16 ns, but with 2.5 times the resistance and 0.75 pF and 0.49 pF of
-MIM (1.2 pF per rail with the starve gates), so at the crossover the bias rails no longer see the lanes'
-capacitors. The pump's unit runs at 0.6 of its former current, and the dump-node follower keeps its 16 uA with a
-wider tail. The step on the schematic lanes read 10.41 ps at word 64, 1 % above the other runs, because the lane
-rails now carry less capacitance against the cells' gate kick.
+Fix: the last row, with one more change. The dump-node follower draws its tail current from the pump's bias, so the
+pump's cut had also taken it from 16 uA to 9.6 uA. Its tail was widened to keep 16 uA, because with the follower at
+half current the cp_block offset at VCTRL = 0.7 V had read -83 ps in the power-budget runs. With that, the lock
+bench at typical read 4.9 % at word 64 and 5.5 % at word 80 (lock 207 ns, dither 0.36 and 0.69 ps, PSR 2.6 and 2.7
+ps).
+
+The lane filter keeps its 16 ns, but with 2.5 times the resistance and 0.75 pF and 0.49 pF of MIM (1.2 pF per rail
+with the starve gates), so at the crossover the bias rails no longer see the lanes' capacitors. The pump's unit runs
+at 0.6 of its former current, and the dump-node follower keeps its 16 uA with a wider tail. The step on the
+schematic lanes read 10.41 ps at word 64, 1 % above the other runs. The likely cause is the smaller capacitance on
+the lane rails against the cells' gate kick, which no separate run has checked.

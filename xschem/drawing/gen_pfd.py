@@ -84,7 +84,7 @@ nand2(s, 800, 550, '16', 'delay4', 'ens', 'reset_x', note='holds flops while ENS
 nor2(s, 1100, 550, '17', 'reset_x', 'skip', 'rst_up_b', note='as the DN reset, b skips one RREF edge')
 nor2(s, 1450, 550, '32', 'reset_x', 'harm', 'rst_dn_b', note='holds the DN flop clear while forced')
 
-s.text(-600, 900, 'Harmonic block: P1 to P9 sampled on RREF. A line of one period shows at most one run of high samples, so a', 0.3)
+s.text(-600, 900, 'Harmonic block: P1 to P9 sampled on RREF. A line of one period shows at most one run of high samples in P2 to P9, so a', 0.3)
 s.text(-600, 930, 'rising step after an earlier high sample means a harmonic (three transitions or more). The count is registered', 0.3)
 s.text(-600, 960, 'as RREF falls and holds the DN flop clear for a period, so UP stays on while the line is too long.', 0.3)
 inverter(s, 2000, -150, '33', 'ck_sample', 'ck_sample_b', 1.65, 0.65, note='sampler clock complement')
@@ -92,16 +92,18 @@ for k in range(1, 10):
     place(s, 'xschem/pfd_sample.sym', -400 + 320 * (k - 1), 1100, f'name=xs{k}',
           {'D': f'P[{k}]', 'CK': 'ck_sample', 'CKB': 'ck_sample_b', 'S': f'smp{k}', 'SB': f'smpb{k}',
            'VDD': 'VDD', 'VSS': 'VSS'})
-seen = {1: 'smp1'}
-for k in range(2, 8):
+s.text(-600, 1250, 'P1 stays out of the count: it leads the sampling clock by up to 170 ps at slow_cold, so near lock its edge', 0.2)
+s.text(-600, 1270, 'falls inside the latch aperture and its sample is a guess.', 0.2)
+seen = {2: 'smp2'}
+for k in range(3, 8):
     seen[k] = f'seen{k}'
-    place(s, 'sky130_stdcells/or2_1.sym', -400 + 250 * (k - 2), 1300, f'name=xseen{k} {STD}',
+    place(s, 'sky130_stdcells/or2_1.sym', -400 + 250 * (k - 3), 1300, f'name=xseen{k} {STD}',
           {'A': seen[k - 1], 'B': f'smp{k}', 'X': seen[k]})
-for k in range(3, 10):
-    place(s, 'sky130_stdcells/and3_1.sym', -400 + 250 * (k - 3), 1450, f'name=xrun{k} {STD}',
+for k in range(4, 10):
+    place(s, 'sky130_stdcells/and3_1.sym', -400 + 250 * (k - 4), 1450, f'name=xrun{k} {STD}',
           {'A': f'smp{k}', 'B': f'smpb{k - 1}', 'C': seen[k - 2], 'X': f'run{k}'})
-place(s, 'sky130_stdcells/or4_1.sym', 1500, 1300, f'name=xmany1 {STD}',
-      {'A': 'run3', 'B': 'run4', 'C': 'run5', 'D': 'run6', 'X': 'many_a'})
+place(s, 'sky130_stdcells/or3_1.sym', 1500, 1300, f'name=xmany1 {STD}',
+      {'A': 'run4', 'B': 'run5', 'C': 'run6', 'X': 'many_a'})
 place(s, 'sky130_stdcells/or3_1.sym', 1500, 1450, f'name=xmany2 {STD}',
       {'A': 'run7', 'B': 'run8', 'C': 'run9', 'X': 'many_b'})
 place(s, 'sky130_stdcells/or2_1.sym', 1800, 1375, f'name=xmany3 {STD}',
@@ -117,8 +119,11 @@ nandn(s, 400, 1650, 'K', ['P[5]', 'smpb3', 'smpb5', 'smpb7'], 'short_b', note='P
 inverter(s, 950, 1650, '35', 'short_b', 'short', 0.84, 0.42, note='minimum inverter')
 place(s, 'sky130_stdcells/dfxtp_1.sym', 1300, 1700, f'name=xshort1 {STD}',
       {'CLK': 'ck_sample_b', 'D': 'short', 'Q': 'short1'})
+place(s, 'sky130_stdcells/and2_1.sym', 1450, 1850, f'name=xarm {STD}',
+      {'A': 'short1', 'B': 'ens', 'X': 'short1_en'})
+s.text(1450, 1950, 'armed only after release, so a short line in preset does not spend the skip', 0.16)
 place(s, 'sky130_stdcells/dfxtp_1.sym', 1600, 1700, f'name=xshort2 {STD}',
-      {'CLK': 'ck_sample_b', 'D': 'short1', 'Q': 'short2'})
+      {'CLK': 'ck_sample_b', 'D': 'short1_en', 'Q': 'short2'})
 place(s, 'sky130_stdcells/and3b_1.sym', 1900, 1700, f'name=xskip {STD}',
       {'A_N': 'short2', 'B': 'short1', 'C': 'ens', 'X': 'skip'})
 
