@@ -60,7 +60,7 @@ releases the loop just after a reference edge, so the first edge that the detect
 of the same launch. EN must stay low for at least 100 ns after VDD is valid.
 
 The phase detector also samples taps P1 to P9 on every reference edge. A line of about one period shows at most one
-run of high samples. A second run (three transitions or more) means a harmonic, and the detector then forces UP for
+run of high samples in P2 to P9. A second run (three transitions or more) means a harmonic, and the detector then forces UP for
 the next period, and again each period until the line is short enough. A line shorter than two thirds of a period
 shows P3, P5 and P7 low as the reference rises and P5 high as it falls. The detector then ignores one reference
 edge, so that each feedback edge is compared with the reference edge after it, which is the pairing of the
@@ -78,8 +78,9 @@ after any interruption of REF, so that the loop restarts from the preset state.
 ------------------
 
 WORD must be a multiple of 16 between 64 and 192. The modulator's pattern then repeats within 16 cycles (80 ns),
-and its tap dither stays within the dither budget. WORD is trimmed once at typical for a 10 ps step (``make trim``)
-and is held at every corner. The value in use is in benches/word.inc, with the run that found it.
+and its tap dither stays within the dither budget. WORD is set once at typical for a 10 ps step and is held at
+every corner. ``make trim`` searches it on the whole circuit. The value in use, 80, is in benches/word.inc with the
+runs that set it, which were lock runs at typical and not a trim run.
 
 3.5 Code changes
 ----------------

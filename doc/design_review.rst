@@ -193,7 +193,7 @@ Revision 2 was read by one reviewer working from the kit's model parameters and 
    * - E3
      - A single-tap harmonic detector misses a harmonic or pins VCTRL at VDD after preset.
      - serious
-     - The PFD samples P1 to P9 on RREF and forces UP for a period when they show two runs of high samples
+     - The PFD samples P1 to P9 on RREF and forces UP for a period when P2 to P9 show two runs of high samples
        (static logic, registered as RREF falls). A line shorter than two thirds of a period makes the PFD skip one
        RREF edge, which restores the fundamental pairing of FB and RREF edges.
      - ``startup`` row from VCTRL = 0 with EN high, ``lock`` row from the preset state, at every corner; the

@@ -28,3 +28,12 @@ only a line shorter than two thirds of a period shows. Registered twice on the f
 clear through exactly one RREF edge, after which each FB edge pairs with the next RREF edge and DN carries the
 error. The block bench pfd_block gained two cases, taps at 1.1 times the fundamental (no forcing) and taps at half
 the fundamental with FB half a period after RREF (DN must carry the long pulses).
+
+The first clean-clone run with this fix stuck at slow_cold on the lock bench: from the preset state VCTRL stayed at
+the rail with the line 0.63 of a period long (period ratio 0.63, step 5.9 ps). A rerun with the PFD's nodes saved
+showed the harmonic register set through the whole run. At slow_cold P1 rises 165 ps before the sampling clock
+(REFB leads RREF by the selector's reference path, and the clock buffers add 169 ps), so P1 was sampled high, and
+P1 high followed by the run of P8 and P9 read as two runs. The one-shot of the edge skip had also been spent while
+EN was low, because the short line already showed in the preset state. The count now uses P2 to P9 only (P2 is
+sampled 173 ps after its edge there, and near lock P1's edge falls inside the latch aperture), and the skip's second
+register takes its input only after release, so the skip fires once after EN rises.
