@@ -20,28 +20,13 @@ ff_hot_rc_high  ff       1.98 V  85 C    high
 2. Results
 ==========
 
-The figures below come from one run of ``make crossed`` on the schematic netlists of commit "Loop sheet
-generators committed beside the sheets they write" (revision 2 cell, loop and lane), before the vernier_step and
-CI changes that followed it, which do not touch these benches. The vernier_block figures are read at t_D = 5 ns /
-9.5.
-
-The bias generator, the pump's reference and current and the lane filter changed after these runs (failure notes
-"Power over its budget at typical" and "Overshoot from the lanes' filter capacitors on the bias rails"), and the
-crossed corners have not been run again on them.
-
-The first run of pfd_block forced UP for 62% of the time at ss_hot with the line at the fundamental, and lost the
-DN pulse at ff_cold_low, because the harmonic count was read while the samplers were still settling after the RREF
-edge, and because its analog threshold sat between one and two transitions. With the count made static logic and
-registered as RREF falls (failure note "Start-up stuck with the line near half a period"), pfd_block was rerun at
-those two corners with ``signoff sim benches/crossed.toml pfd_block``, and its ss_hot and ff_cold_low columns come
-from that run, on the schematic. The bench also gained the edge-skip case and a case with the taps at 1.1 times
-the fundamental (UP share 0.125 at ss_hot and 0.085 at ff_cold_low, the reset pulse alone), which the other two
-corners have not run.
-
-The cp_block row was rerun alone on the same schematic netlists, once at each corner with ``signoff sim
-benches/crossed.toml cp_block``, after the bench came to read each pulse's current against the idle pump
-(failure note "Start path read as DN current at the bottom of the window"). The ss_hot figure did not change. DC operating points of the pump put the
-worst mismatch at the top of the window at all four corners, where the UP source is short of headroom.
+The figures below come from one run of the nine block benches at the four corners (``signoff sim
+benches/crossed.toml``, the command of ``make crossed``) on the schematic netlists of commit "README results from
+the clean-clone run of the P2-to-P9 count", the tree that passed CI. The vernier_block figures are read at t_D = 5
+ns / 9.5. An earlier run on revision 2, before the harmonic count, the power cuts, the pump's current and the lane
+filter changed, had the PFD force UP at the fundamental at ss_hot and lose the DN pulse at ff_cold_low (failure note
+"Start-up stuck with the line near half a period"), and the pump bench read the start path as DN current (failure
+note "Start path read as DN current at the bottom of the window").
 
 .. list-table::
    :header-rows: 1
@@ -52,55 +37,65 @@ worst mismatch at the top of the window at all four corners, where the UP source
      - ss_cold_rc_low
      - ff_hot_rc_high
    * - vcdl_block: locked VCTRL (V)
-     - 0.885
-     - 0.779
-     - 0.848
-     - 0.847
+     - 0.882
+     - 0.781
+     - 0.838
+     - 0.852
    * - vcdl_block: t_D at VDD - 0.5 V (ps), at most 470
-     - 423.6
-     - 306.7
-     - 364.7
-     - 261.2
+     - 424.3
+     - 307.8
+     - 363.0
+     - 263.1
    * - vcdl_block: t_0 / t_cell (%), budget 10
-     - 34.2
-     - 16.9
-     - 32.9
-     - -9.2 (fit unreliable)
+     - 33.1
+     - 16.6
+     - 33.3
+     - -14.8 (fit unreliable)
    * - vernier_block: step, rising / falling data (ps)
-     - 9.43 / 9.47
-     - 9.68 / 9.68
-     - 9.48 / 9.48
-     - 9.77 / 9.67
+     - 9.41 / 9.40
+     - 9.57 / 9.51
+     - 9.39 / 9.32
+     - 9.67 / 9.51
    * - pfd_block: UP share at the fundamental
-     - 0.126
+     - 0.125
      - 0.086
      - 0.133
      - 0.063
-   * - pfd_block: in-phase offset (ps)
-     - -5.80
-     - +6.70
-     - -3.79
-     - +5.56
+   * - pfd_block: UP share, taps at 1.1 times the fundamental
+     - 0.125
+     - 0.085
+     - 0.132
+     - 0.063
+   * - pfd_block: UP share, taps at twice the fundamental
+     - 0.902
+     - 0.912
+     - 0.903
+     - 0.916
    * - pfd_block: DN share, line at half the fundamental
      - 0.624
      - 0.585
-     - not run
-     - not run
+     - 0.632
+     - 0.562
+   * - pfd_block: in-phase offset (ps)
+     - -5.77
+     - +6.54
+     - -4.16
+     - +5.72
    * - cp_block: worst UP / DN mismatch over the window (%)
-     - 4.4
-     - 7.5
-     - 8.3
-     - 7.6
+     - 8.0
+     - 3.5
+     - 40.3
+     - 1.3
    * - cpbuf_stability: phase margin (degrees)
-     - 83.6
-     - 82.6
-     - 83.6
+     - 83.4
+     - 82.5
+     - 83.2
      - 82.6
    * - tapmux_block: tap 9 / tap 10 against the reference path (ps)
-     - -1.13 / +0.45
-     - -1.36 / +0.13
-     - -1.83 / +0.31
-     - -0.17 / +0.21
+     - -1.86 / +0.18
+     - -2.29 / -0.03
+     - -3.33 / -0.01
+     - -0.22 / +0.11
    * - dsm_cosim: clock to SEL (ns), window at least 1.94
      - 0.372
      - 0.239
@@ -112,20 +107,23 @@ worst mismatch at the top of the window at all four corners, where the UP source
      - 0
      - 0
    * - lanebias_block: rail time constants N / P (ns)
-     - 20.6 / 21.4
-     - 12.5 / 11.6
-     - 12.0 / 11.1
-     - 21.4 / 22.4
+     - 18.4 / 20.0
+     - 11.6 / 9.6
+     - 11.1 / 8.9
+     - 19.1 / 21.5
 
 3. Failures
 ===========
 
-One block misses a figure at a crossed corner, and it stands in signoff/pending.
+Three figures miss at a crossed corner, and each stands in signoff/pending.
 
-- The uncontrolled part of the cell delay reaches 34% of t_cell at ss_hot, against 10%, as at slow_cold.
+- The uncontrolled part of the cell delay reaches 33% of t_cell at ss_hot and ss_cold_rc_low, against 10%, as at
+  slow_cold.
+- At ss_cold_rc_low the pump carries only 1.8 uA at the bottom of the window (0.5 V), beside 25 uA of start path,
+  and cp_block reads a 40% UP / DN mismatch there. The loop locks at 0.84 V at that corner.
+- The lane filter's rails settle 17% and 20% apart at ff_cold_low and ss_cold_rc_low, where the MIM capacitors are
+  low against the starve gates, and 9% and 13% apart at ss_hot and ff_hot_rc_high.
 
-The vernier's step over t_D stays within 9.43 to 9.77 ps at t_D = 526 ps, the dump-node follower keeps more than
-82 degrees of phase margin, and the selector, modulator, decoder and lane filter work at all four corners. The
-pump's start path still feeds 23.6 to 25.4 uA into C1 at VCTRL = 0.5 V at ff_cold_low, ss_cold_rc_low and
-ff_hot_rc_high, because it releases only between 0.50 and 0.575 V. The loop passes there only while it starts,
-and the start path must stay on that far, since the line carries no clock at 0.5 V at ss_cold_rc_low.
+The PFD's harmonic block forces UP with the taps at twice the fundamental and not at 1 or 1.1 times it, the edge skip leaves DN with the long
+pulses, the dump-node follower keeps more than 82 degrees of phase margin, and the selector, modulator and decoder
+work at all four corners. The vernier's step over t_D stays within 9.32 to 9.67 ps at t_D = 526 ps.
