@@ -33,3 +33,7 @@ with the starve gates), so at the crossover the bias rails no longer see the lan
 at 0.6 of its former current, and the dump-node follower keeps its 16 uA with a wider tail. The step on the
 schematic lanes read 10.41 ps at word 64, 1 % above the other runs. The likely cause is the smaller capacitance on
 the lane rails against the cells' gate kick, which no separate run has checked.
+The cost is in the lane filter's rail match. With less MIM, the starve gates' capacitance, which moves with the
+corner, is a larger share of each rail, and lanebias_block reads the two rails' time constants 22 % and 21 % apart
+at slow_cold and fast_hot (1.4 % at typical), against 7.8 % and 8.5 % with the former filter. The lock and step rows
+still hold at the three corners, and the item stands in signoff/pending.
