@@ -152,7 +152,9 @@ clock passes. The architecture was revised (revision 2), and no limit was eased.
    * - D9
      - The lane filter's bench load was a tenth of the lane's.
      - minor
-     - The lane filter is loaded by the lane on its bench, with both rails matched.
+     - The lane filter is loaded by the lane on its bench, with its rails matched at typical. The rails settle
+       up to 22 % apart at slow_cold and fast_hot since the filter was cut to 1.2 pF per rail, which is listed in
+       signoff/pending.
      - ``lanebias_block``.
    * - D10
      - The selector's tap-9 path pulled FB up through one PMOS, the others through two.
