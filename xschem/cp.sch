@@ -14,7 +14,7 @@ C {devices/ipin.sym} -560 -400 0 0 {name=p5 lab=PRESET}
 C {devices/opin.sym} -560 -370 0 0 {name=p6 lab=VCTRL}
 C {devices/iopin.sym} -560 -340 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -560 -310 0 0 {name=p8 lab=VSS}
-T {Reference: a replica of the VCDL control branch on VCTRL, without its floor resistor. The pump carries 1.125 times} -600 -420 0 0 0.3 0.3 {}
+T {Reference: a replica of the VCDL control branch on VCTRL, without its floor resistor. The pump carries 0.73 times} -600 -420 0 0 0.3 0.3 {}
 T {the controlled part of the cell current, so the per-cycle loop gain goes as T / (R C) and the cell spread cancels.} -600 -390 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1300 -300 0 0 {name=MPL L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -1280 -330 -1280 -340 {lab=VDD}

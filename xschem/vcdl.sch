@@ -24,7 +24,7 @@ N -520 -350 -480 -350 {}
 N -480 -380 -460 -380 {lab=VDD}
 C {devices/lab_pin.sym} -460 -380 0 1 {name=l2 sig_type=std_logic lab=VDD}
 T {low-threshold diode leaves MNC its headroom at slow_cold} -440 -410 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -280 0 0 {name=MNC L=0.5 W=5.0 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -280 0 0 {name=MNC L=0.5 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -480 -350 -480 -310 {}
 N -480 -350 -520 -350 {lab=vbl}
 C {devices/lab_pin.sym} -520 -350 0 0 {name=l3 sig_type=std_logic lab=vbl}

@@ -23,12 +23,15 @@ for i, (kind, net) in enumerate(ports):
     s.port(kind, -560, -520 + 30 * i, net)
 
 # ---------------------------------------------------------------- reference
-s.text(-600, -420, 'Reference: a replica of the VCDL control branch on VCTRL, without its floor resistor. The pump carries 1.125 times', 0.3)
+MPR_W = 0.88
+PUMP_UNITS = 10
+share = MPR_W / MPL_W * PUMP_UNITS / MPM_RATIO
+s.text(-600, -420, f'Reference: a replica of the VCDL control branch on VCTRL, without its floor resistor. The pump carries {share:.2f} times', 0.3)
 s.text(-600, -390, 'the controlled part of the cell current, so the per-cycle loop gain goes as T / (R C) and the cell spread cancels.', 0.3)
 column(s, -1300, -300, [
-    p('MPL', 3, 0.5, 'VDD', 'vrl', 'vrl', lvt=True, note='as the VCDL control diode'),
-    n('MNC', 5, 0.5, 'vrl', 'sdeg', 'VCTRL', lvt=True, note='as the VCDL control device'),
-    r('RDEG', 39.5, 'sdeg', 'VSS', note='as the VCDL degeneration'),
+    p('MPL', MPL_W, 0.5, 'VDD', 'vrl', 'vrl', lvt=True, note='as the VCDL control diode'),
+    n('MNC', MNC_W, MNC_L, 'vrl', 'sdeg', 'VCTRL', lvt=True, note='as the VCDL control device'),
+    r('RDEG', RDEG_L, 'sdeg', 'VSS', note='as the VCDL degeneration'),
 ])
 s.text(-2000, -420, 'Start-up: with VCTRL below an NMOS threshold the replica is off and the line', 0.3)
 s.text(-2000, -390, 'passes no RREF edge, so RS charges C1 until the detector sees VCTRL rise.', 0.3)
@@ -41,7 +44,7 @@ column(s, -1600, -300, [
     n('MND', 2, 0.5, 'low', 'VSS', 'VCTRL', note='detector'),
 ])
 column(s, -500, -80, [
-    p('MPR', 0.88, 0.5, 'VDD', 'vbn', 'vrl', lvt=True, note='sets the pump unit, 47 uA pump at lock: per-cycle gain 0.2 at typical'),
+    p('MPR', MPR_W, 0.5, 'VDD', 'vbn', 'vrl', lvt=True, note='sets the pump unit, 47 uA pump at lock: per-cycle gain 0.2 at typical'),
     n('M1', 2, 0.5, 'vbn', 'ref1', 'vbnc', note='cascode unit, one pump finger'),
     n('M2', 2, 0.5, 'ref1', 'VSS', 'vbn', note='mirror unit, pump is x10'),
 ])
@@ -69,15 +72,15 @@ column(s, 1200, 120, [p('M15', 5, 5, 'VDD', 'VDD', 'vbpc', note='holds vbpc')])
 s.text(-600, 500, 'Current-steering pump: both sources stay on and saturated, and each pulse moves', 0.3)
 s.text(-600, 530, 'current between C1 and the dump node, which the follower holds at C1.', 0.3)
 column(s, -500, 650, [
-    pm('M18', 4, 0.5, 'VDD', 'up1', 'vbp', m=10, note='UP source, ten bias units, each one finger'),
-    pm('M19', 4, 0.5, 'up1', 'upd', 'vbpc', m=10, note='UP cascode, ten units'),
+    pm('M18', 4, 0.5, 'VDD', 'up1', 'vbp', m=PUMP_UNITS, note='UP source, ten bias units, each one finger'),
+    pm('M19', 4, 0.5, 'up1', 'upd', 'vbpc', m=PUMP_UNITS, note='UP cascode, ten units'),
     pm('M16', 4, 0.15, 'upd', 'c1', 'UPB', m=2, note='UP steering to C1'),
 ])
 column(s, -150, 850, [pm('M17', 4, 0.15, 'upd', 'cm', 'UP', m=2, note='UP steering to the dump node, same size')])
 column(s, -500, 1050, [
     nm('M22', 2, 0.15, 'c1', 'dnd', 'DN', m=2, note='DN steering to C1'),
-    nm('M20', 2, 0.5, 'dnd', 'dn1', 'vbnc', m=10, note='DN cascode, ten units'),
-    nm('M21', 2, 0.5, 'dn1', 'VSS', 'vbn', m=10, note='DN source, ten bias units, each one finger'),
+    nm('M20', 2, 0.5, 'dnd', 'dn1', 'vbnc', m=PUMP_UNITS, note='DN cascode, ten units'),
+    nm('M21', 2, 0.5, 'dn1', 'VSS', 'vbn', m=PUMP_UNITS, note='DN source, ten bias units, each one finger'),
 ])
 column(s, -150, 1050, [nm('M23', 2, 0.15, 'cm', 'dnd', 'DNB', m=2, note='DN steering to the dump node, same size')])
 

@@ -6,13 +6,8 @@ import os, sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sch import *
 
-# The control branch runs at a quarter of the current of the VBN and VBP
-# branches (MPM is four times MPL), at the same current densities: it sets
-# the gain and copies nothing to the cells, and the pump's replica is a copy
-# of it.
-RDEG_L = 39.5
-MNC_W = 5.0
-MNC_L = 0.5
+# The control branch (sizes in sch.py) sets the gain and copies nothing to the
+# cells, and the pump's replica is a copy of it.
 RF_L = 2243.0
 
 # ---------------------------------------------------------------- tap buffer
@@ -37,7 +32,7 @@ for i, (kind, net) in enumerate(ports):
 # bias generator
 s.text(-600, -480, 'Bias generator: I = (VCTRL - V_GS) / RDEG, copied at the cell units current density to VBN and VBP', 0.3)
 column(s, -500, -380, [
-    p('MPL', 3, 0.5, 'VDD', 'vbl', 'vbl', lvt=True, note='low-threshold diode leaves MNC its headroom at slow_cold'),
+    p('MPL', MPL_W, 0.5, 'VDD', 'vbl', 'vbl', lvt=True, note='low-threshold diode leaves MNC its headroom at slow_cold'),
     n('MNC', MNC_W, MNC_L, 'vbl', 'sdeg', 'VCTRL', lvt=True, note='low threshold: V_GS near threshold, so RDEG sets the gain'),
     r('RDEG', RDEG_L, 'sdeg', 'VSS', note='degeneration, kit high-resistance poly'),
 ])
@@ -45,7 +40,7 @@ column(s, -800, -380, [
     r('RF', RF_L, 'vbl', 'VSS', w=0.35, note='floor current: the line keeps its bias with VCTRL at 0'),
 ])
 column(s, -150, -380, [
-    p('MPM', 12, 0.5, 'VDD', 'VBN', 'vbl', nf=4, lvt=True, note='4:1 copy of MPL: the VBN and VBP diodes set poles inside the loop'),
+    p('MPM', MPL_W * MPM_RATIO, 0.5, 'VDD', 'VBN', 'vbl', nf=MPM_RATIO, lvt=True, note='4:1 copy of MPL: the VBN and VBP diodes set poles inside the loop'),
     n('MND', 2, 0.5, 'VBN', 'VSS', 'VBN', note='diode, one finger of the cell NMOS starve unit'),
 ])
 column(s, 100, -380, [

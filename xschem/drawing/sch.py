@@ -272,6 +272,16 @@ def nor2(s, x, y, name, a, b, y_net, wp=3.3, wn=0.65, l=0.15, note=None, vdd='VD
 
 STD = 'VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__'
 
+# ---------------------------------------------------------------- VCDL control branch
+# Shared by the bias generator (gen_vcdl.py) and the pump's replica (gen_cp.py).
+# It runs at a quarter of the current of the VBN and VBP branches (MPM is four
+# times MPL), at the same current densities.
+MPL_W  = 3
+MNC_W  = 5
+MNC_L  = 0.5
+RDEG_L = 39.5
+MPM_RATIO = 4
+
 def nstack(s, x, y, name, inputs, out, wn=1.26, l=0.15, note=None, vss='VSS'):
     """NMOS series stack from out to VSS; inputs[0] nearest out."""
     ns = [s.inst(NSYM, x, y + 80 * i, mos_props(f'MN{name}{chr(65 + i)}', 'nfet_01v8', wn, l)) for i in range(len(inputs))]
