@@ -39,8 +39,9 @@ module dsm_tb;
     always #(PERIOD_NS / 2) clk = ~clk;
 
     // ------------------------------------------------------------ reference model
-    // The same equation in integer arithmetic. The accumulator adds the word
-    // mod 256 from the second clock after release, and its carry is registered
+    // The same equation in integer arithmetic. The synchroniser releases the
+    // accumulator at the second clock after rst_n rises, and the accumulator
+    // adds the word mod 256 from the next clock on. Its carry is registered
     // once to SEL.
     int   model_stages;
     int   model_acc;
