@@ -99,13 +99,21 @@ def total(folders):
     rows = []
     for folder in folders:
         logs = sorted(Path(folder).rglob("run.log"))
-        if not logs:
+        commands = sorted(Path(folder).rglob("command.log"))
+        if not logs and not commands:
             raise CpuError(f"no run.log under {folder}")
         for log in logs:
             if summary_log(log):
                 continue
             minutes = log_minutes(log)
             rows.append((log, minutes, "cpu") if minutes is not None else (log, wall_minutes(log), "wall"))
+
+        # A command bench has no deck to time, so its own CPU line is required.
+        for log in commands:
+            minutes = log_minutes(log)
+            if minutes is None:
+                raise CpuError(f"{log} reports no CPU time")
+            rows.append((log, minutes, "cpu"))
     return rows
 
 
@@ -118,7 +126,7 @@ def main(argv=None):
     here = actions.add_parser("here", help="print the CPU minutes of the ngspice process that runs this command")
     here.add_argument("--name", default="cpu_minutes",
                       help="figure name; only cpu_minutes is summed, so a partial time takes another")
-    summing = actions.add_parser("sum", help="sum the minutes of every run.log under the folders")
+    summing = actions.add_parser("sum", help="sum the minutes of every run.log and command.log under the folders")
     summing.add_argument("folders", nargs="+")
     summing.add_argument("--limit", type=float, help="fail when the sum exceeds this many minutes")
     arguments = command.parse_args(argv)

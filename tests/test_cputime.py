@@ -124,3 +124,19 @@ def test_other_log_without_line_or_deck_still_fails(tmp_path):
     (folder / "run.log").write_text("ngspice-45 done\n")
     with pytest.raises(cputime.CpuError):
         cputime.total([tmp_path / "deskew"])
+
+
+def test_command_log_is_summed(tmp_path):
+    folder = tmp_path / "deskew" / "spec" / "dsm_bench" / "typical"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("failures = 0\ncpu_minutes = 0.25\n")
+    rows = cputime.total([tmp_path / "deskew"])
+    assert [(Path(log).name, minutes, source) for log, minutes, source in rows] == [("command.log", 0.25, "cpu")]
+
+
+def test_command_log_without_line_fails(tmp_path):
+    folder = tmp_path / "deskew" / "spec" / "dsm_flow" / "typical"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("setup_slack_ns = 0.4\n")
+    with pytest.raises(cputime.CpuError, match="no CPU time"):
+        cputime.total([tmp_path / "deskew"])
