@@ -33,19 +33,35 @@ $(foreach file,$(SLOW_LIB_FILES) $(FAST_LIB_FILES) $(SLOW_RC_RULES) $(FAST_RC_RU
 # slow corner, so they are left out and ABC builds a faster adder.
 export ADDER_MAP_FILE :=
 
-# The flow upsized the select register to dfxtp_4 and put a buffer on SEL. Both
-# are kept out, so SEL is timed through the same dfxtp_1 as in the transistor netlist.
+# The flow resized the select register and put a buffer on SEL. Both are kept
+# out, so SEL is timed through the cell that dsm_select.sv names, which the
+# transistor netlist must match.
+SELECT_CELL := $(shell sed -n 's/^ *\(sky130_fd_sc_hd__dfxtp_[0-9]*\) *select_register.*/\1/p' \
+                 $(ROOT)/rtl/dsm_select.sv)
+$(if $(filter 1,$(words $(SELECT_CELL))),,$(error no single select register cell in dsm_select.sv))
+
 export DONT_BUFFER_PORTS = 1
-export DONT_USE_CELLS   += sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dfxtp_4
+export DONT_USE_CELLS   += $(filter-out $(SELECT_CELL),\
+                             sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dfxtp_4)
 
 # ---------------------------------------------------------------- floorplan
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.74 54.4
+# The bottom margin is one row, so the clock and SEL pins there are close to
+# the select register.
+export DIE_AREA       = 0 0 60 60
+export CORE_AREA      = 5.52 2.72 54.74 54.4
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 
 # conb_1 beside some cells breaks npc.2, so it is padded before each legalisation.
 export PRE_DETAIL_PLACE_TCL  = $(FLOW_DIR)/tie_padding.tcl
-export PRE_CTS_TCL           = $(FLOW_DIR)/tie_padding.tcl
+export PRE_CTS_TCL           = $(FLOW_DIR)/clock_root.tcl
 export PRE_GLOBAL_ROUTE_TCL  = $(FLOW_DIR)/tie_padding.tcl
+
+# ---------------------------------------------------------------- clock
+# Clock to SEL has 1.0 ns from the port and the register's own clock to Q
+# takes most of it, so the select register is clocked from the port itself and
+# the other sinks from one root buffer beside it (clock_root.tcl). The port
+# net may use met1 to avoid a via stack up to met3.
+export MIN_CLK_ROUTING_LAYER = met1
 
 # ---------------------------------------------------------------- timing repair
 export HOLD_SLACK_MARGIN = 0.05

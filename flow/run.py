@@ -20,7 +20,8 @@ CONFIG = FLOW / "config.mk"
 TIMING = FLOW / "timing.tcl"
 
 CORNERS = ("slow", "fast")
-SELECT_REGISTER = "sky130_fd_sc_hd__dfxtp_1"
+SELECT_TOP = ROOT / "rtl" / "dsm_select.sv"
+SELECT_CELL = re.compile(r"^\s*(sky130_fd_sc_hd__dfxtp_\d+)\s+select_register\b", re.MULTILINE)
 RESULT = re.compile(r"^result: (\w+) (\S+)\s*$", re.MULTILINE)
 ANTENNA = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations")
 
@@ -66,7 +67,15 @@ def number(text, name, source):
     return value
 
 
-def corner_figures(text, corner, source):
+def select_cell():
+    """The kit cell that the RTL names for the select register."""
+    found = SELECT_CELL.findall(SELECT_TOP.read_text())
+    if len(found) != 1:
+        raise FlowError(f"{SELECT_TOP}: expected one select register cell, found {len(found)}")
+    return found[0]
+
+
+def corner_figures(text, corner, source, cell):
     """Slacks, antenna count and select register of one timing session."""
     results = {}
     for name, value in RESULT.findall(text):
@@ -79,7 +88,7 @@ def corner_figures(text, corner, source):
         raise FlowError(f"{source}: no {', '.join(sorted(missing))}")
     if results["corner"] != corner:
         raise FlowError(f"{source}: timed corner {results['corner']}, not {corner}")
-    if results["select_register"] != SELECT_REGISTER:
+    if results["select_register"] != cell:
         raise FlowError(f"{source}: the select register became {results['select_register']}")
 
     antenna = ANTENNA.findall(text)
@@ -116,6 +125,7 @@ def run(folder):
         raise FlowError(f"{work} holds an earlier run; give each run its own folder")
     work.mkdir(parents=True)
 
+    cell = select_cell()
     start = time.monotonic()
     make(work, "finish", folder / "flow.log")
     wall = (time.monotonic() - start) / 60
@@ -126,7 +136,7 @@ def run(folder):
         env = dict(os.environ, TIMING_CORNER=corner)
         text = make(work, "run", log, env=env,
                     extra=(f"RUN_SCRIPT={TIMING}", f"RUN_LOG_NAME_STEM=timing_{corner}"))
-        timed[corner] = corner_figures(text, corner, log)
+        timed[corner] = corner_figures(text, corner, log, cell)
 
     antennas = {figures["antenna_nets"] for figures in timed.values()}
     if len(antennas) != 1:

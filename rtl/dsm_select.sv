@@ -21,7 +21,7 @@ module dsm_select (
         .sel_next (sel_next)
     );
 
-    sky130_fd_sc_hd__dfxtp_1 select_register (
+    sky130_fd_sc_hd__dfxtp_2 select_register (
         .CLK (clk),
         .D   (sel_next),
         .Q   (sel)

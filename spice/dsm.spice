@@ -39,6 +39,6 @@ xbuf_next2 next_mid  VSS VSS VDD VDD next_buf sky130_fd_sc_hd__buf_1
 * ---------------------------------------------------------------- select register
 * The RTL's own registers switch with no clock-to-output delay, so two buffers
 * stand in for it and keep D still through the flop's hold time.
-xsel clk_buf next_buf VSS VSS VDD VDD SEL sky130_fd_sc_hd__dfxtp_1
+xsel clk_buf next_buf VSS VSS VDD VDD SEL sky130_fd_sc_hd__dfxtp_2
 
 .ends dsm_cosim
