@@ -51,9 +51,15 @@ xpre  0 vddp 0 vddp preset vctrlp vddp vss cp
 vpre  preset 0 pwl(0 0 2n 0 2.1n {vdd})
 .ic v(vctrlp)=0 v(xpre.c1)=0
 
+* ---------------------------------------------------------------- ladder filter
+* An idle pump with a 1 A small-signal current into C1. At one frequency the
+* two node voltages give C1 + C2, R C2 and R C1 C2 / (C1 + C2).
+xac   0 vdd 0 vdd 0 vctrla vdd vss cp
+iac   0 xac.c1 dc 0 ac 1
+
 .control
 set num_threads=1
-save i(vc1) i(voff1) i(vddo) i(vlk1) i(vlko) v(vdd) v(vctrlp) v(xpre.c1) v(preset)
+save i(vc1) i(voff1) i(vddo) i(vlk1) i(vlko) v(vdd) v(vctrlp) v(xpre.c1) v(preset) v(vctrl) v(vctrla) v(xac.c1)
 tran 10p 300n 0 20p
 
 * ---------------------------------------------------------------- currents per level
@@ -90,6 +96,13 @@ while k lt 5
   let iup[k] = (up_avg - off_avg) * 1e6
   let idn[k] = (off_avg - dn_avg) * 1e6
   let ioff[k] = abs(off_avg) * 1e9
+  let level = t0 + 50n
+  meas tran vlevel find v(vctrl) at=$&level > /dev/null
+  let idle_ua = off_avg * 1e6
+  let qlock_fc = qlock[k] * 1e15
+  let iup_ua = iup[k]
+  let idn_ua = idn[k]
+  echo "level $&vlevel iup_ua $&iup_ua idn_ua $&idn_ua idle_ua $&idle_ua qlock_fc $&qlock_fc"
   let k = k + 1
 end
 meas tran supply_avg avg i(vddo) from=130n to=139n > /dev/null
@@ -115,6 +128,24 @@ meas tran t_edge when v(preset)=$&half rise=1 > /dev/null
 meas tran t_c1 when v(xpre.c1)=$&target rise=1 > /dev/null
 meas tran t_out when v(vctrlp)=$&target rise=1 > /dev/null
 let preset_ns = (max(t_c1, t_out) - t_edge) * 1e9
+
+* ---------------------------------------------------------------- ladder from the small-signal run
+ac lin 1 10meg 10meg
+let omega = 2 * pi * 10e6
+let admittance = 1 / v(vctrla)
+let total_c = imag(admittance) / omega
+let pole_tau = -real(admittance) / (omega * omega * total_c)
+let zero_tau = imag(v(xac.c1) / v(vctrla)) / omega
+let c1_f = total_c * pole_tau / zero_tau
+let c2_f = total_c - c1_f
+let r_ohm = zero_tau / c2_f
+let filter_c1_pf = real(c1_f) * 1e12
+let filter_c2_pf = real(c2_f) * 1e12
+let filter_r_kohm = real(r_ohm) * 1e-3
+echo "filter_c1_pf = $&filter_c1_pf"
+echo "filter_c2_pf = $&filter_c2_pf"
+echo "filter_r_kohm = $&filter_r_kohm"
+setplot tran1
 
 * ---------------------------------------------------------------- figures
 echo "iup_min_ua = $&iup_min_ua"

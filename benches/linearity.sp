@@ -83,36 +83,28 @@ Xrff  rout din 0 0 vip vip rq sky130_fd_sc_hd__dfxtp_1
 save v(refb) v(p9) v(p10) v(neff) v(vip)
 
 * ---------------------------------------------------------------- control voltage search
-* Bisection until both ends of the bracket are measured, then false position
-* with the Illinois correction, at most 12 runs of 20 ns. Each run starts from
-* its own operating point, so the lane bias is settled at the new voltage.
-set low = 0.6
-set high = 1.2
-set error_low = 0
-set error_high = 0
-set have_low = 0
-set have_high = 0
-set side = 0
+* Secant steps on the error of the tap mix, from two points either side of the
+* typical lock near 0.78 V, at most 8 runs of 18 ns. Each run starts from its
+* own operating point, so the lane bias is settled at the new voltage. A run
+* whose taps show no second edge is too slow, and the next one steps up 0.1 V.
+set guess = 0.76
+set previous = 0
+set error_previous = 0
+set have_previous = 0
 set found = 0
-set guess = 0.9
 set run = 0
-repeat 12
+repeat 8
   alter vctrl dc = $guess
-  tran 20p 20n 0 20p
-  let top = v(vip)[0]
-  if $high gt top
-    set high = "$&top"
-  end
-  let half = 0.5 * top
+  tran 20p 18n 0 20p
+  let half = 0.5 * v(vip)[0]
   let weight = v(neff)[0] - 9
   let delay9 = -1
   let delay10 = -1
   meas tran delay9 trig v(refb) val=$&half rise=2 targ v(p9) val=$&half rise=2
   meas tran delay10 trig v(refb) val=$&half rise=2 targ v(p10) val=$&half rise=2
   if delay9 lt 0 or delay10 lt 0
-    * too slow for the run to show the tap edges
-    set low = $guess
-    set have_low = 0
+    let next = $guess + 0.1
+    set have_previous = 0
   else
     let error = (1 - weight) * delay9 + weight * delay10 - 5e-9
     let stage = (error + 5e-9) / v(neff)[0] * 1e12
@@ -120,30 +112,20 @@ repeat 12
       set found = 1
       break
     end
-    if error gt 0
-      set low = $guess
-      set error_low = "$&error"
-      set have_low = 1
-      if $side = -1
-        let halved = $error_high / 2
-        set error_high = "$&halved"
-      end
-      set side = -1
+    if $have_previous = 1
+      let next = $guess - error * ($guess - $previous) / (error - $error_previous)
     else
-      set high = $guess
-      set error_high = "$&error"
-      set have_high = 1
-      if $side = 1
-        let halved = $error_low / 2
-        set error_low = "$&halved"
-      end
-      set side = 1
+      let next = $guess + 0.04
     end
-  end
-  if $have_low + $have_high = 2
-    let next = ($low * $error_high - $high * $error_low) / ($error_high - $error_low)
-  else
-    let next = ($low + $high) / 2
+    if next gt $guess + 0.15
+      let next = $guess + 0.15
+    end
+    if next lt $guess - 0.15
+      let next = $guess - 0.15
+    end
+    set previous = $guess
+    set error_previous = "$&error"
+    set have_previous = 1
   end
   set guess = "$&next"
   let count = $run + 1
@@ -151,7 +133,7 @@ repeat 12
 end
 
 if $found = 0
-  echo "search: no control voltage within 5 ps in 12 runs, so the bench stops here"
+  echo "search: no control voltage within 5 ps in 8 runs, so the bench stops here"
   quit 1
 end
 echo "vctrl_v = $guess"

@@ -63,8 +63,11 @@ Xffref dout_ref clkin 0 0 vrest vrest qref sky130_fd_sc_hd__dfxtp_1
 * reltol holds for the whole run, because ngspice ignores a change at a resume.
 * The co-simulation forces trtol to 1, so xtrtol 7 restores the default up to
 * 10 ns before the locked window, and trtol 1 keeps the edge-to-edge noise low
-* from there to the end. reltol 3e-4 keeps the run inside its CPU budget. The
+* through that window. reltol 3e-4 keeps the run inside its CPU budget. The
 * edge_noise_ps figure shows what it adds to the dither, and only adds to it.
+* The supply window goes back to xtrtol 7 to save CPU time: its edge noise
+* (about 0.5 ps rms) can only raise the supply figure, which is the largest
+* shift of any edge from the locked mean.
 .option reltol=3e-4
 
 .control
@@ -73,9 +76,15 @@ set xtrtol=7
 stop when time > 350n
 tran 20p 520n 0 20p
 
-* tight tolerance from here
+* tight tolerance through the locked window
 shell python3 $ROOT/deskew/cputime.py here --name cpu_minutes_loose
 unset xtrtol
+delete all
+stop when time > 440n
+resume
+
+* loose again through the supply window
+set xtrtol=7
 delete all
 resume
 

@@ -1,6 +1,6 @@
 Phase-frequency detector block testbench
 * ============================================================================
-* pfd_block.sp: PFD pulse widths, dead zone and start-up release
+* pfd_block.sp: PFD pulse widths, offset and gain
 * ============================================================================
 
 * ---------------------------------------------------------------- supplies
@@ -68,7 +68,7 @@ while k lt 5
   let value = skews[k]
   alterparam skew = $&value
   reset
-  tran 2p 40n 0 5p
+  tran 5p 40n 0 20p
   let half = v(vdd)[0] / 2
   unlet up_rise up_fall dn_rise dn_fall
   meas tran up_rise when v(upb)=$&half fall=1 td=33n > /dev/null
@@ -92,79 +92,6 @@ let offset_ps = width_dn[0] - width_up[0]
 let net_fb_10 = width_dn[3] - width_up[3] - offset_ps
 let net_ref_10 = width_up[4] - width_dn[4] + offset_ps
 let gain_ok_10ps = (abs(net_fb_10 - 10) le 3) * (abs(net_ref_10 - 10) le 3)
-
-* ---------------------------------------------------------------- release
-* FB skews by 1 ns, as at start-up when VCTRL is preset to VDD.
-alterparam skew = 1n
-reset
-tran 2p 40n 0 5p
-let half = v(vdd)[0] / 2
-unlet t_release t_up t_dn
-meas tran t_release when v(preset)=$&half fall=1 > /dev/null
-meas tran t_up when v(up)=$&half rise=1 > /dev/null
-meas tran t_dn when v(dn)=$&half rise=1 > /dev/null
-let t_edge = 0
-let edge = 1
-while edge lt 9
-  unlet t_rise
-  meas tran t_rise when v(rref)=$&half rise=$&edge > /dev/null
-  if t_rise lt t_release
-    let t_edge = t_rise
-  end
-  let edge = edge + 1
-end
-let release_after_ref_ps = (t_release - t_edge) * 1e12
-let first_is_dn = t_dn lt t_up
-echo "release_after_ref_ps = $&release_after_ref_ps"
-echo "first_is_dn = $&first_is_dn"
-
-* ---------------------------------------------------------------- harmonic block
-* Taps at twice the fundamental stage delay, FB in phase: the PFD alone would
-* hold this harmonic, so UP must stay on and DN off once the samples are in.
-alterparam skew = 0
-alterparam tap_delay = 1.0526316n
-reset
-tran 5p 40n 0 10p
-let half = v(vdd)[0] / 2
-meas tran up_mean avg v(up) from=25n to=40n > /dev/null
-meas tran dn_mean avg v(dn) from=25n to=40n > /dev/null
-let harmonic_up_share = up_mean / v(vdd)[0]
-let harmonic_dn_share = dn_mean / v(vdd)[0]
-echo "harmonic_up_share = $&harmonic_up_share"
-echo "harmonic_dn_share = $&harmonic_dn_share"
-
-* The same with taps at the fundamental: no forcing, so the in-phase UP share is
-* the reset pulse alone.
-alterparam tap_delay = 0.5263158n
-reset
-tran 5p 40n 0 10p
-meas tran up_mean_f avg v(up) from=25n to=40n > /dev/null
-let fundamental_up_share = up_mean_f / v(vdd)[0]
-echo "fundamental_up_share = $&fundamental_up_share"
-
-* Taps at 1.1 times the fundamental: P9 is sampled just after its edge, two
-* transitions show, and nothing may be forced.
-alterparam tap_delay = 0.5789474n
-reset
-tran 5p 40n 0 10p
-meas tran up_mean_n avg v(up) from=25n to=40n > /dev/null
-let near_up_share = up_mean_n / v(vdd)[0]
-echo "near_up_share = $&near_up_share"
-
-* ---------------------------------------------------------------- edge skip
-* Taps at half the fundamental stage delay and FB half a period after RREF, so
-* FB leads as much as it lags. Once the skip has passed one RREF edge, each FB
-* edge must pair with the next RREF edge, and DN must carry the long pulses.
-alterparam tap_delay = 0.2631579n
-alterparam skew = 2.5n
-reset
-tran 5p 40n 0 10p
-meas tran up_mean_s avg v(up) from=25n to=40n > /dev/null
-meas tran dn_mean_s avg v(dn) from=25n to=40n > /dev/null
-let short_up_share = up_mean_s / v(vdd)[0]
-let short_dn_share = dn_mean_s / v(vdd)[0]
-echo "short_up_share = $&short_up_share"
-echo "short_dn_share = $&short_dn_share"
 
 * ---------------------------------------------------------------- figures
 echo "reset_ps = $&reset_ps"

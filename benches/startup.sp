@@ -45,14 +45,14 @@ set num_threads=1
 * row reads the period ratio to 2%, far above the edge noise that this adds.
 save v(xdll.p9) v(xdll.p10) v(xdll.vctrl) v(vdd) v(xdll.preset)
 set xtrtol=7
-tran 50p 550n 0 50p
+tran 50p 360n 0 50p
 let tap9 = v(xdll.p9)
 let tap10 = v(xdll.p10)
 let vctrl = v(xdll.vctrl)
 let vdd_ip = v(vdd)
 set filetype=binary
 write startup.raw tap9 tap10 vctrl vdd_ip
-meas tran preset_max max v(xdll.preset) from=0 to=550n
+meas tran preset_max max v(xdll.preset) from=0 to=360n
 meas tran vctrl_start find v(xdll.vctrl) at=1n
 rusage all
 shell python3 $ROOT/deskew/cputime.py here

@@ -36,7 +36,7 @@ save v(vdd) v(refb) v(rref) v(p9) v(p10) v(fb)
 * Edges are read on the third cycle, once the line has settled.
 alterparam select = 0
 reset
-tran 5p 30n
+tran 5p 24n 0 20p
 let vh = v(vdd)[0] / 2
 meas tran t_refb when v(refb)=vh rise=3 > /dev/null
 meas tran t_rref when v(rref)=vh rise=1 from=t_refb > /dev/null
@@ -58,7 +58,7 @@ set rref_fall = $&rref_fall_ps
 * ---------------------------------------------------------------- tap 10 selected
 alterparam select = 1
 reset
-tran 5p 30n
+tran 5p 24n 0 20p
 let vh = v(vdd)[0] / 2
 meas tran t_tap when v(p10)=vh rise=3 > /dev/null
 meas tran t_fb when v(fb)=vh rise=1 from=t_tap > /dev/null

@@ -59,7 +59,7 @@ while k le points
   alter vc dc = $&value
   op
   let ibias[k] = -i(vdd)/1.125
-  tran 10p 40n
+  tran 10p 30n 0 20p
   let sum = 0
   foreach pair 1 9
     let first = 0

@@ -3,12 +3,20 @@
 * vernier_block.sp: vernier step, cell-edge steps and lane power
 * ============================================================================
 
+.include $ROOT/benches/word.inc
 .include $ROOT/spice/lane.spice
 
 * ---------------------------------------------------------------- supplies
 Vdd   vdd   0 {vdd}
 Vlane vlane 0 {vdd}
 Vc    vctrl 0 0.9
+Vneff neff  0 {9 + word/256}
+Rneff neff  0 1meg
+
+* Starting point of the search; a caller that knows the VCDL curve may set it.
+.param v_guess = 0.8
+Vguess guess 0 {v_guess}
+Rguess guess 0 1meg
 
 * ---------------------------------------------------------------- reference and data
 * 50 ohm sources with 50 ps edges, both at 200 MHz. Data starts at 8.5 ns, so
@@ -37,36 +45,43 @@ Vdff dff 0 0
 
 .control
 set num_threads=1
-save v(vdd) v(p1) v(p5) v(outf) v(outo) v(outz) v(din) i(vlane)
+save v(vdd) v(neff) v(guess) v(p1) v(p5) v(outf) v(outo) v(outz) v(din) i(vlane)
 
 op
 let vhalf = v(vdd)/2
 set vh = $&vhalf
 
 * ---------------------------------------------------------------- VCTRL search
-* Secant search for t_D = 5 ns / 9.5, seven runs in all, on 1/t_D, which the
-* degenerated bias generator makes nearly linear in VCTRL. Each run starts from
-* the operating point at its VCTRL, so the first edge through the line already
-* sees settled bias. A step is held within 0.25 V, because 1/t_D bends at low
-* VCTRL. Values live in variables, because each tran opens a new
+* Secant search for t_D = 5 ns / N_eff of the word on 1/t_D, which the
+* degenerated bias generator makes nearly linear in VCTRL, from 20 mV either
+* side of v_guess, at most five runs, until t_D is within 0.05 %. Each run
+* starts from the operating point at its VCTRL, so the first edge through the
+* line already sees settled bias. A step is held within 0.25 V, because 1/t_D
+* bends at low VCTRL. Values live in variables, because each tran opens a new
 * plot.
-set target = 526.3158e-12
-set va = 1.1
-set vb = 0.9
+let target = 5n / v(neff)
+set target = "$&target"
+let upper = v(guess) + 0.02
+let lower = v(guess) - 0.02
+set va = "$&upper"
+set vb = "$&lower"
 alter vc dc = $va
-tran 5p 8.5n
+tran 5p 8.5n 0 20p
 meas tran a1 when v(p1)=$vh cross=1
 meas tran a5 when v(p5)=$vh cross=1
 let ra = 4/(a5 - a1)
 set ra = $&ra
 let run = 0
 set run = 0
-while $run lt 6
+while $run lt 4
   alter vc dc = $vb
-  tran 5p 8.5n
+  tran 5p 8.5n 0 20p
   meas tran b1 when v(p1)=$vh cross=1
   meas tran b5 when v(p5)=$vh cross=1
   let rb = 4/(b5 - b1)
+  if abs(rb * $target - 1) lt 5e-4
+    break
+  end
   let vn = $vb + (1/$target - rb)*($vb - $va)/(rb - $ra)
   if vn < $vb - 0.25
     let vn = $vb - 0.25
@@ -88,20 +103,23 @@ while $run lt 6
 end
 
 * ---------------------------------------------------------------- locked run
+* Edges are read at the eleventh data period, near 60 ns. From the operating
+* point the lane filters take some 50 ns to reach the bias of a switching line,
+* which raises the step by about 4 %, so earlier edges read low.
 alter vc dc = $vb
-tran 2p 17.5n
-meas tran c1 when v(p1)=$vh cross=3
-meas tran c5 when v(p5)=$vh cross=3
-meas tran d1 when v(p1)=$vh cross=4
-meas tran d5 when v(p5)=$vh cross=4
-meas tran full_r when v(outf)=$vh rise=1
-meas tran one_r when v(outo)=$vh rise=1
-meas tran zero_r when v(outz)=$vh rise=1
-meas tran full_f when v(outf)=$vh fall=1
-meas tran one_f when v(outo)=$vh fall=1
-meas tran zero_f when v(outz)=$vh fall=1
-meas tran din_r when v(din)=$vh rise=1
-meas tran qlane integ i(vlane) from=10.5n to=15.5n
+tran 2p 70n 0 20p
+meas tran c1 when v(p1)=$vh cross=21
+meas tran c5 when v(p5)=$vh cross=21
+meas tran d1 when v(p1)=$vh cross=22
+meas tran d5 when v(p5)=$vh cross=22
+meas tran full_r when v(outf)=$vh rise=11
+meas tran one_r when v(outo)=$vh rise=11
+meas tran zero_r when v(outz)=$vh rise=11
+meas tran full_f when v(outf)=$vh fall=11
+meas tran one_f when v(outo)=$vh fall=11
+meas tran zero_f when v(outz)=$vh fall=11
+meas tran din_r when v(din)=$vh rise=11
+meas tran qlane integ i(vlane) from=60.5n to=65.5n
 
 * A rising data edge meets a falling cell edge in odd stages, so stage 1 of the
 * code-1 lane gives the falling-edge step on rising data and the rising-edge

@@ -99,7 +99,7 @@ end
 * The drawn lane is slower than the schematic one, so the falling data edge
 * at 11 ns needs the longer run.
 alter vc dc = $vb
-tran 5p 20n
+tran 5p 20n 0 10p
 meas tran c1 when v(p1)=$vh cross=3
 meas tran c5 when v(p5)=$vh cross=3
 meas tran d1 when v(p1)=$vh cross=4

@@ -56,22 +56,22 @@ note "Start path read as DN current at the bottom of the window").
      - 9.57 / 9.51
      - 9.39 / 9.32
      - 9.67 / 9.51
-   * - pfd_block: UP share at the fundamental
+   * - pfd_start: UP share at the fundamental
      - 0.125
      - 0.086
      - 0.133
      - 0.063
-   * - pfd_block: UP share, taps at 1.1 times the fundamental
+   * - pfd_start: UP share, taps at 1.1 times the fundamental
      - 0.125
      - 0.085
      - 0.132
      - 0.063
-   * - pfd_block: UP share, taps at twice the fundamental
+   * - pfd_start: UP share, taps at twice the fundamental
      - 0.902
      - 0.912
      - 0.903
      - 0.916
-   * - pfd_block: DN share, line at half the fundamental
+   * - pfd_start: DN share, line at half the fundamental
      - 0.624
      - 0.585
      - 0.632

@@ -21,3 +21,7 @@ devices (from 250) and the DLL to about 940. pfd_block gives the same UP share o
 The bench runs 550 ns at a 50 ps maximum step and reads the period ratio from 490 to 550 ns. It sets xtrtol to 7,
 because the co-simulation otherwise forces trtol to 1, and it prints its CPU time, which is 4.0 minutes at
 slow_cold, 4.6 at typical and 5.0 at fast_hot.
+
+The model bench and a second planted fault on the startup row later needed CPU time, and the loop by then settled
+within about 250 ns at slow_cold (VCTRL within 4 mV of its final value by 300 ns in the clean-clone run of
+commit b9259ff). The run was cut to 360 ns, with the period ratio read from 300 to 360 ns.
