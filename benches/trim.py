@@ -11,6 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from deskew.bench import inline    # noqa: E402
+
 INCLUDE = ROOT / "benches" / "word.inc"
 DECK = ROOT / "benches" / "lock.sp"
 
@@ -32,9 +36,8 @@ class TrimError(Exception):
 
 def deck(word, header, netlist):
     """The lock bench cut at the locked window's end, with this word."""
-    text = DECK.read_text().replace("$ROOT", str(ROOT))
-    lines = text.splitlines()
-    body = [line for line in lines[1:] if "benches/word.inc" not in line]
+    lines = DECK.read_text().splitlines()
+    body = inline([line for line in lines[1:] if "benches/word.inc" not in line])
     params = [f".param word = {word}"]
     params += [f".param word{bit} = {word >> bit & 1}" for bit in range(8)]
     result = "\n".join([lines[0], f".include {header}", f".include {netlist}", *params, *body]) + "\n"
