@@ -7,11 +7,12 @@ PYTHON    ?= python3
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG    := signoff/deskew.toml
+RUN       ?= last signoff run of $(CONFIG), schematic netlists
 
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout rtl deps test lock trim crossed signoff cputime pending clean
+.PHONY: all netlist layout rtl deps test lock model plots trim crossed signoff cputime pending clean
 
 all: netlist rtl layout
 
@@ -72,6 +73,20 @@ lock: all deps
 	signoff sim $(CONFIG) lock --corner typical
 	$(PYTHON) -m deskew.plot $(LOCKRUN)/lock.raw --word-file benches/word.inc -o doc/plots/lock_typical.png
 
+# ---------------------------------------------------------------- model and plots
+# The model bench at typical: block benches, the model's lock and the short
+# whole-circuit run (benches/model.py).
+model: all deps
+	signoff sim $(CONFIG) model --corner typical
+
+# The datasheet's step and DNL plot, from the linearity samples of the last
+# signoff run of the sign-off configuration.
+LINRUNS := $(wildcard build/signoff/deskew/spec/linearity/typical_sample_*/linearity.raw)
+
+plots: deps
+	@test -n "$(LINRUNS)" || { echo "no linearity runs under build/signoff/deskew; run make signoff first"; exit 1; }
+	$(PYTHON) -m deskew.plot_linearity $(LINRUNS) -o doc/plots/linearity_typical.png --run "$(RUN)"
+
 # ---------------------------------------------------------------- word trim
 # The search rewrites benches/word.inc, so it runs from a configuration outside
 # signoff/, which CI never runs. It includes the sign-off configuration whole.
@@ -85,8 +100,10 @@ trim: deps rtl
 	  '[[bench]]' \
 	  'name       = "word_trim"' \
 	  'command    = "$(PYTHON) benches/trim.py"' \
-	  'cell       = ["vcdl", "tapmux", "pfd", "cp", "vernier", "thermo", "lanebias",' \
-	  '              "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]' \
+	  'cell       = ["vcdl", "tapmux", "pfd", "cp", "cpbuf", "vernier", "thermo", "lanebias",' \
+	  '              "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_2", "sky130_fd_sc_hd__buf_1",' \
+	  '              "sky130_fd_sc_hd__or2_1", "sky130_fd_sc_hd__or3_1", "sky130_fd_sc_hd__and2_1",' \
+	  '              "sky130_fd_sc_hd__and3_1", "sky130_fd_sc_hd__and3b_1"]' \
 	  'no_corners = "the word is set once at typical and held at every corner"' \
 	  'minutes    = 150' >$(TRIMCONFIG)
 	signoff sim $(TRIMCONFIG) word_trim --corner typical
@@ -95,7 +112,7 @@ trim: deps rtl
 # Each block bench once at the crossings of the specification's ranges, outside
 # CI. doc/crossed_corners.rst holds the figures of its spec/values.csv.
 CROSSED := ss_hot,ff_cold_low,ss_cold_rc_low,ff_hot_rc_high
-BLOCKS  := vcdl_block vernier_block pfd_block cp_block cpbuf_stability tapmux_block dsm_cosim thermo_block lanebias_block
+BLOCKS  := vcdl_block vernier_block pfd_block pfd_start cp_block cpbuf_stability tapmux_block dsm_cosim thermo_block lanebias_block
 
 crossed: all
 	signoff sim benches/crossed.toml $(BLOCKS) --corner $(CROSSED) -j 4

@@ -32,21 +32,35 @@ def options(argv):
 
 # ---------------------------------------------------------------- figures
 
-def measure(arguments):
-    time, vectors, threshold = load(arguments.raw, ("dout_ip", "dout_ref"), arguments.vnom)
-    period = arguments.period_ns * 1e-9
-    start, hold, settle = (value * 1e-9 for value in
-                           (arguments.start_ns, arguments.hold_ns, arguments.settle_ns))
+def code_levels(raw, start, hold, settle, codes, period, vnom=None):
+    """Mean relative delay of each code, {direction: function of code order}.
+
+    Times are in seconds. Each direction's levels are computed when asked
+    for, so a lost edge in one direction leaves the other measurable.
+    """
+    time, vectors, threshold = load(raw, ("dout_ip", "dout_ref"), vnom)
     # The reference may be the lane's own input, several nanoseconds early.
     pairs = lane_pairs(time, vectors, threshold, period, follow=True)
 
-    def sweep(direction):
-        levels = []
-        for code in range(arguments.codes):
+    def levels(direction):
+        result = []
+        for code in range(codes):
             begin = start + code * hold
             delay = window(pairs[direction], begin + settle, begin + hold, period, f"code {code}")[1]
-            levels.append(np.mean(delay))
-        return linearity(levels)
+            result.append(np.mean(delay))
+        return np.array(result)
+
+    return levels
+
+
+def measure(arguments):
+    period = arguments.period_ns * 1e-9
+    start, hold, settle = (value * 1e-9 for value in
+                           (arguments.start_ns, arguments.hold_ns, arguments.settle_ns))
+    levels = code_levels(arguments.raw, start, hold, settle, arguments.codes, period, arguments.vnom)
+
+    def sweep(direction):
+        return linearity(levels(direction))
 
     report = Report()
     report.directions("dnl_lsb", lambda direction: np.max(np.abs(sweep(direction)[1])), largest)

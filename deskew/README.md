@@ -37,7 +37,11 @@ Each command is run from the project root as `python3 -m deskew.NAME RAW [option
 | deskew.plot | `--word` or `--word-file`, `-o PNG` (required), `--locked-ns` (360 440), `--period-ns` (5) | dout_ip, dout_ref, vctrl, vdd_ip |
 | deskew.linearity | `--start-ns`, `--hold-ns`, `--settle-ns` (all required), `--codes` (16), `--period-ns` (5) | dout_ip, dout_ref, vdd_ip |
 | deskew.code_change | `--quiet-ns` (10) | din, dout, vdd_ip |
-| deskew.cputime | `here`, or `sum FOLDER...` with `--limit MINUTES` | run.log files |
+| deskew.model | `--word` or `--word-file` (one required), `--locked-ns` (120 150), `--period-ns` (5) | dout_ip, dout_ref, tap9, tap10, vdd_ip |
+| deskew.plot_linearity | the linearity raw files, `-o PNG` (required), `--start-ns` (30), `--hold-ns` (12), `--settle-ns` (6), `--run` | dout_ip, dout_ref, vdd_ip |
+| deskew.cputime | `here`, or `sum FOLDER...` with `--limit MINUTES` | run.log and command.log files |
+
+deskew.model reads the short whole-circuit run of the model bench and prints the step of each data-edge direction, its drift over the window and the period ratio. The model bench (benches/model.py) and the INL bench (benches/inl.py) use deskew.bench to write their decks with the sign-off header and netlist, deskew.model for the model's edge file, and deskew.inl for the stage steps of the mismatched lanes and the INL of the model's samples.
 
 The lock bench's defaults follow its timeline: EN at 20 ns, the locked window from 360 to 440 ns and the square wave on both supplies from 440 to 520 ns.
 
@@ -74,7 +78,7 @@ VCTRL is sampled once a period, at the reference lane's rising edges in the lock
 
 A figure that cannot be measured is not printed. A line `# name: reason` takes its place, and the command still exits with status 0, so the missing figure fails its row. The lock time is missing when the delay is still outside the 2% band at the end of the locked window, and the overshoot is missing when the relative delay travels less than 1 ps. The code change figures are missing when the run ends less than `--quiet-ns` after the last DIN edge, because an edge could still be in the lane. A raw file that cannot be read stops the command with exit status 2 and a message on standard error.
 
-`deskew.cputime here` is called by the whole-circuit decks through ngspice's shell command. ngspice's own rusage reports elapsed time in this OpenMP build, so the CPU time (user plus system) of the nearest ngspice process above is read from /proc and printed as cpu_minutes. `deskew.cputime sum` adds the minutes over every run.log under the given folders. A log with no such line counts the time from its run.sp to its last change, which bounds one thread's CPU time from above, and the sum says how many runs were counted that way. A folder with no run.log, or a log with two lines or a negative one, fails with exit status 2, and a sum over `--limit` exits with status 1.
+`deskew.cputime here` is called by the whole-circuit decks through ngspice's shell command. ngspice's own rusage reports elapsed time in this OpenMP build, so the CPU time (user plus system) of the nearest ngspice process above is read from /proc and printed as cpu_minutes. `deskew.cputime sum` adds the minutes over every run.log and every command bench's command.log under the given folders; a command.log must carry its own cpu_minutes line, which the command benches take from their child processes. A log with no such line counts the time from its run.sp to its last change, which bounds one thread's CPU time from above, and the sum says how many runs were counted that way. A folder with no run.log, or a log with two lines or a negative one, fails with exit status 2, and a sum over `--limit` exits with status 1.
 
 ## 6 Tests
 
