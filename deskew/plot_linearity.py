@@ -64,7 +64,7 @@ def main(argv=None):
     for axis in (steps_axis, dnl_axis):
         axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(arguments.output, dpi=90)
+    figure.savefig(arguments.output, dpi=70)
     return 0
 
 

@@ -23,7 +23,8 @@ ff_hot_rc_high  ff       1.98 V  85 C    high
 The figures below come from one run of the nine block benches at the four corners (``signoff sim
 benches/crossed.toml``, the command of ``make crossed``) on the schematic netlists of commit "README results from
 the clean-clone run of the P2-to-P9 count", the tree that passed CI. The vernier_block figures are read at t_D = 5
-ns / 9.5. An earlier run on revision 2, before the harmonic count, the power cuts, the pump's current and the lane
+ns / 9.5, 10 to 17 ns after the operating point, as the bench then did. The PFD's start-up cases were then part of
+pfd_block and are now the pfd_start bench; the crossed corners have not been run again since. An earlier run on revision 2, before the harmonic count, the power cuts, the pump's current and the lane
 filter changed, had the PFD force UP at the fundamental at ss_hot and lose the DN pulse at ff_cold_low (failure note
 "Start-up stuck with the line near half a period"), and the pump bench read the start path as DN current (failure
 note "Start path read as DN current at the bottom of the window").

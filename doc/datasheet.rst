@@ -19,8 +19,19 @@ the same cell with dC held off, two cells a stage, so a cell's delay is t_cell =
 
 where C_node is the node load with dC off and t_0 is the part of the cell delay that the bias does not control.
 The starve devices of a stage are common to both of its branches, so their mismatch only scales the step, and no
-selector stands in the signal path. WORD is set once at typical and held at every corner. The block diagram is in
-the README.
+selector stands in the signal path. WORD is set once at typical and held at every corner. The blocks are shown
+below.
+
+::
+
+  REF --[buffer]--+--> VCDL: pre-stage, 11 stages of 2 cells --P9,P10--> TAPMUX --FB--> PFD --UP/DN--> CP --C1--R--C2
+                  |              | P1..P9 (harmonic block)   P10B         ^ SEL     ^ RREF                   | VCTRL
+                  +--REFB--------|---------------------------|------------+---------+                        v
+                                 |                           +--> DSM (WORD) --> select register     bias generator
+  EN -------------------------------------------> PFD: synchroniser, preset, harmonic block, edge skip   | VBN, VBP
+  CODE --> THERMO --T[15:1]--+        VBN,VBP --> LANEBIAS --VBNF,VBPF--+                           (to other lanes)
+                             v                                          v
+  DIN -----------------> VERNIER: 15 x (starved cell, dC switched by T[k]) ------------------------------> DOUT
 
 2. Ports
 ========
@@ -78,7 +89,8 @@ after any interruption of REF, so that the loop restarts from the preset state.
 ------------------
 
 WORD must be a multiple of 16 between 64 and 192. The modulator's pattern then repeats within 16 cycles (80 ns),
-and its tap dither stays within the dither budget. WORD is set once at typical for a 10 ps step and is held at
+and its tap dither stays within the dither budget. The modulator's testbench checks every word of this grid
+cycle by cycle against a reference model, with a reset in mid-pattern. WORD is set once at typical for a 10 ps step and is held at
 every corner. ``make trim`` searches it on the whole circuit. The value in use, 80, is in benches/word.inc with the
 runs that set it, which were lock runs at typical and not a trim run.
 
@@ -89,14 +101,175 @@ CODE may change while data edges are in the line. A code change moves only the c
 stages it switches, so it makes no extra DOUT edge. The edge in flight at the change is delayed by a value between
 the old and the new code.
 
+
 4. Characteristics
 ==================
 
-The figures of the specification's rows, at the three corners, are in the README's results table, which names the
-run that made them and the netlist (schematic or extracted) behind each. The rows not met yet stand in
-signoff/pending with their best figures.
+4.1 Conditions
+--------------
 
-5. Changes from the Reference Design
+Every figure below comes from one clean-clone run of ``.ci/run`` on commit 1275a7e (WORD = 80), and each table says
+whether a figure comes from the schematic netlists, the extracted vernier layout or the real-number model. The
+whole-circuit benches run the lanes from the vernier's schematic. The corners are the specification's.
+
+=========  =======  ======  =======  ==========
+Corner     Process  VDD     Temp     R and C
+=========  =======  ======  =======  ==========
+typical    tt       1.80 V  27 C     typical
+slow_cold  ss       1.62 V  -40 C    high
+fast_hot   ff       1.98 V  85 C     low
+=========  =======  ======  =======  ==========
+
+4.2 Whole circuit
+-----------------
+
+The lock bench runs the macro at code 15 against a second lane at code 0 from EN, and the startup bench the loop
+alone from an empty filter with EN high. The figures below are from the schematic netlists. Relative-delay figures
+give the worse of the rising and falling data edges.
+
+=====================================  ===============  =======  =========  ========
+Figure (row)                           Limit            typical  slow_cold  fast_hot
+=====================================  ===============  =======  =========  ========
+Mean step, ps (step)                   9.5 to 10.5      10.360   10.166     10.211
+Step, rising / falling data edge, ps                    10.28 /  10.03 /    10.21 /
+                                                        10.36    10.17      10.19
+Period ratio (function_corners)        0.98 to 1.02     0.9997   1.0075     0.9916
+Lock time from EN, ns (lock)           at most 500      207.0    184.5      151.9
+Overshoot, % (stability)               at most 10       5.45     4.46       3.34
+Dither, ps (dither)                    at most 2        0.60     0.61       0.82
+Edge-to-edge noise in the dither, ps                    0.13     0.16       0.09
+Supply shift, ps (supply)              at most 6        2.56     2.06       3.21
+Power, mW (power)                      at most 3        2.724    1.842      4.199
+Start-up period ratio (startup)        0.98 to 1.02     0.9943   1.0013     0.9868
+=====================================  ===============  =======  =========  ========
+
+The specification bounds power at typical only.
+
+4.3 Mismatch
+------------
+
+The linearity bench sweeps every code on one lane at the VCDL bias that gives the word's stage delay, in 8
+fixed-seed mismatch samples at typical (schematic). The vernier_step bench runs the extracted vernier core in the
+same set-up at every corner.
+
+=================================================  ==============================================
+Figure                                             Value
+=================================================  ==============================================
+Largest DNL over 8 samples (linearity row)         0.057 to 0.089 LSB, limit 0.5; all monotonic
+Step sigma over the 15 steps of a sample           0.31 to 0.49 ps
+LSB, rising / falling data edge                    10.18 to 10.33 / 10.28 to 10.46 ps
+Extracted vernier step (vernier_step row)          9.794, 9.641, 9.708 ps at typical, slow_cold,
+                                                   fast_hot; limit 9.5 to 10.5
+=================================================  ==============================================
+
+The extracted step reads about 5.5 % below the schematic lanes, because the VCDL's schematic cells carry 2 fF of
+estimated wiring against the 13 fF drawn on the lane's node (signoff/pending).
+
+4.4 Model
+---------
+
+The model bench runs the block benches at the corner, takes the model's parameters from them, locks the model from
+EN, and runs the whole circuit for 150 ns from the VCTRL that the VCDL curve gives for the word's stage delay, at
+the loose tolerance. The transistors' step is read from 120 to 150 ns. At typical that window stands 0.05 to 0.08
+ps above the lock bench's locked window (failure note "Short whole-circuit run thrown off at its start").
+
+=========================================  ===============  =========  =========  =========
+Figure                                     Limit            typical    slow_cold  fast_hot
+=========================================  ===============  =========  =========  =========
+Agreement, ps (agreement row)              at most 1        0.141      0.032      0.096
+Edge of the worse agreement                                 rising     rising     rising
+Model step, rising / falling, ps                            10.16 /    9.87 /     10.15 /
+                                                            10.25      9.97       10.14
+Transistor step, rising / falling, ps                       10.30 /    9.90 /     10.25 /
+                                                            10.26      9.95       10.23
+Short run period ratio (schematic)                          1.013      1.013      0.996
+Model lock time from EN, ns                                 151.7      214.3      119.2
+Model overshoot, %                                          0.57       1.09       0.94
+Model dither, ps                                            0.91       0.74       1.23
+=========================================  ===============  =========  =========  =========
+
+The model leaves out the bias generator's poles, so its lock is better damped than the transistors' (Real-Number
+Model, section 4). The INL with mismatch runs on the model's lane at typical. Its stage-step spread is measured on
+three mismatched lines against a code-0 line on the VCDL's rails (schematic, seed 1, 45 stages): 4.74 % of the
+9.82 ps mean step for rising data edges and 4.25 % of 9.85 ps for falling ones, with a correlation of -0.16 between
+the two. Over 1,000 model samples the largest INL is 0.332 LSB (0.268 LSB for falling edges), the median 0.119 LSB,
+and no sample exceeds 0.5 LSB (inl stretch row).
+
+4.5 Jitter
+----------
+
+The line's jitter at full code is an estimate from .noise at operating points, because ngspice has no periodic
+noise analysis and its devices are silent in transient (schematic). Each cell's noise is held at its switching
+point and turned into time through its slew, and the noise of the lane's filtered rails from 10 to 100 MHz through
+the line's sensitivity to each rail.
+
+=========================================  =========  =========  =========
+Estimate, fs rms, worse data edge          typical    slow_cold  fast_hot
+=========================================  =========  =========  =========
+Line jitter at code 15 (jitter row)        1727       1602       1749
+Stage noise part                           1385       1388       1327
+Bias noise part                            1032       801        1139
+=========================================  =========  =========  =========
+
+4.6 Modulator
+-------------
+
+The modulator's RTL passes its Icarus testbench and reset test, and the stock OpenROAD flow places and routes it on
+sky130hd with the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty and a 5 % derate.
+
+=================================================  ===============  ========================
+Figure (row)                                       Limit            Value
+=================================================  ===============  ========================
+Testbench and reset test failures (logic_bench)    0                0
+Worst setup slack, ns (logic_setup)                at least 0       0.067 (slow), 0.733 (fast)
+Worst hold slack, ns (logic_hold)                  at least 0       0.074 (slow), 0.058 (fast)
+Routing and antenna violations (logic_route)       0                0 and 0
+Clock to SEL at the slow corner                    1.0 ns budget    0.933 ns
+=================================================  ===============  ========================
+
+5. Block Figures
+================
+
+The model bench prints the block figures below at each corner in the same run (schematic). The stage delay target
+is 5 ns / 9.3125 = 536.9 ps.
+
+=============================================  =============  =============  =============
+Figure                                         typical        slow_cold      fast_hot
+=============================================  =============  =============  =============
+VCTRL for the target stage delay, V            0.804          0.885          0.761
+t_0 of a VCDL stage, ps                        97.9           141.7          -3.0
+Selector offset, FB less RREF, ps              -1.62          -1.91          -0.69
+PFD reset overlap, ps                          399.6          626.7          293.1
+PFD offset, DN less UP width, ps               -0.99          -4.19          5.27
+PFD gain, DN / UP                              1.00 / 1.03    0.95 / 1.10    1.09 / 0.91
+Pump UP / DN current at lock, uA               50.0 / 49.9    43.9 / 43.5    61.3 / 62.2
+Loop filter C1, R, C2                          2.61 pF,       2.94 pF,       2.30 pF,
+                                               4.77 kOhm,     6.22 kOhm,     4.08 kOhm,
+                                               0.563 pF       0.520 pF       0.519 pF
+Lane filter time constant, VBNF / VBPF, ns     14.8 / 15.0    17.3 / 13.6    12.3 / 14.8
+Vernier step at its t_D, rising / falling, ps  10.24 / 10.33  9.95 / 10.05   10.25 / 10.24
+(t_D of the vernier bench, ps)                 541.6          539.9          542.8
+Lane latency at code 0, ns                     4.69           4.78           4.64
+=============================================  =============  =============  =============
+
+6. Plots
+========
+
+The lock at typical from the run above shows VCTRL leaving the preset level and the full-code relative delay
+settling onto its locked value (schematic).
+
+.. image:: plots/lock_typical.png
+
+The step and DNL of each code in the 8 linearity samples, for rising (solid) and falling (dashed) data edges
+(schematic, same run).
+
+.. image:: plots/linearity_typical.png
+
+The left end of the drawn vernier row, up to the first stage pair, from the layout that the same run judged.
+
+.. image:: plots/vernier_layout.png
+
+7. Changes from the Reference Design
 ====================================
 
 The technique follows the delta-sigma DLL delay calibration of The Design of Low Power Ultra-Wideband
@@ -106,7 +279,7 @@ Transceivers, section 4.2.2. The table below lists what was changed for this IP 
 Item                   Reference design                 This IP                                 Reason
 =====================  ===============================  ======================================  ===========================================
 Process and supply     0.13 um, 1.2 V                   SKY130 1.8 V devices, 1.62 to 1.98 V    target kit and the link's supply range
-Gates                  faster 0.13 um gates             slower 1.8 V gates, t_D near 526 ps     fewer stages fit in one 5 ns period
+Gates                  faster 0.13 um gates             slower 1.8 V gates, t_D near 537 ps     fewer stages fit in one 5 ns period
 VCDL                   15 stages, taps 7 to 13          pre-stage, 11 stages of two cells, the  longer stages; an even cell count keeps
                                                         last only a load; taps 9 and 10         taps 9 and 10 in one polarity
 Quantiser              2-bit, four tap groups, 10-bit   1-bit between two fixed taps, 8-bit     one step value, not a calibration range; the
@@ -115,13 +288,15 @@ Delay cells            digitally controlled, SAR        current-starved, slaved 
                        calibrated                       bias                                    continuously
 Vernier stage          two cells of different bias,     one cell with a switched load dC        the step is raw mismatch with no trim, and
                        multiplexed                                                              one cell's branches differ by dC alone
-Step and range         10 ps over 600 ps                10 ps over 150 ps, 4 bits               the lane skew budget
+Step and range         10 ps steps over -420 to 600     10 ps within 5 % over 150 ps, 4 bits,   the lane skew budget; one fixed step needs
+                       ps, cells calibrated in about    held by the loop at every corner        no per-code calibration
+                       5 ps steps
 =====================  ===============================  ======================================  ===========================================
 
-6. Design Notes
+8. Design Notes
 ===============
 
-6.1 Pump dump node
+8.1 Pump dump node
 ------------------
 
 Both pump sources stay on and saturated, and each pulse steers their current between C1 and a dump node. A
@@ -129,21 +304,22 @@ unity-gain follower holds the dump node at C1, so the pump's inner nodes do not 
 charge is shared between them and C1. With the dump node held at mid-supply the static phase offset followed the
 distance between C1 and that node.
 
-6.2 Modulator power-up state
+8.2 Modulator power-up state
 ----------------------------
 
 The modulator's RTL has a reset synchroniser and a four-state accumulator. In co-simulation it runs under a wrapper
 that starts the synchroniser cleared, the level a register may come up at, because a bench that holds EN high from
 the start never resets it.
 
-6.3 Simulation accuracy
+8.3 Simulation accuracy
 -----------------------
 
 The lock bench runs with a tight relative tolerance, and with the co-simulation's forced trtol of 1 only from just
-before its locked window. With the default tolerance the modulator's events leave about 1.5 ps of edge-to-edge
-noise on the relative delay, which would read as dither. The bench prints its edge-to-edge noise as a figure.
+before its locked window to its end. With the default tolerance the modulator's events leave about 1.5 ps of
+edge-to-edge noise on the relative delay, which would read as dither. The bench prints its edge-to-edge noise as a
+figure. The supply window after it runs at the default trtol, whose edge noise can only raise the supply figure.
 
-6.4 Vernier layout
+8.4 Vernier layout
 ------------------
 
 The vernier is drawn in one row, with a dummy cell at each end and every device in one orientation. The lead-in
@@ -154,9 +330,13 @@ the P units crossed, so each stage's load units and dC pair have their centroid 
 gradient along the row therefore moves the two stages of a pair, whose cells switch on opposite edges, alike. The
 bias and supply rails run the length of the row.
 
-7. Verification Status
+
+9. Verification Status
 ======================
 
-The rows not met and the parts not built are listed, each with its best figure and cause, in signoff/pending,
-which CI prints after ``signoff run``. The failures met while building, with their causes and fixes, are in
-doc/failures/.
+In the run above signoff/deskew.toml and signoff/vernier.toml both end SIGNOFF PASS. The planted faults are caught:
+the pump's DN source at five units by the startup row, the pump start switch on VCTRL by the startup row, the
+one-stage reset synchroniser by the modulator's testbench, and the swapped select order in the vernier layout by
+LVS. The project's own figures that are not met yet, such as the cell's t_0 against its 10 % budget, are listed
+with their best figures in signoff/pending, which CI prints. The failures met while building, with their causes
+and fixes, are in doc/failures/.

@@ -205,3 +205,32 @@ Revision 2 was read by one reviewer working from the kit's model parameters and 
      - serious
      - At most 180 CPU minutes in all and 25 for each whole-circuit run, set from a timed run.
      - CI's CPU minutes, summed from the run logs, in the README.
+
+4. Changes after Revision 2
+===========================
+
+The changes below were made while building and were not given to a reviewer. Each is listed with the case that
+forced it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by
+   * - F1
+     - With a dfxtp_1 select register, clock to SEL took 0.94 ns at the kit's ss_n40C_1v60 Liberty with the 5 %
+       derate before any clock buffer, and the stock flow's clock tree added 0.69 ns against the 1.0 ns budget.
+     - serious
+     - The select register is a dfxtp_2, clocked from the clock port ahead of a one-buffer tree for the other
+       registers, in the flow and the transistor netlist alike (failure note "Select register clock to SEL").
+     - ``dsm_flow`` (logic_setup and logic_hold rows).
+   * - F2
+     - The model bench, the INL and jitter benches and a second circuit fault did not fit the 180 CPU minutes.
+     - serious
+     - Shorter searches and windows, the lock bench's supply window at the loose tolerance, and a model bench that
+       starts its whole-circuit run near lock.
+     - CI's CPU minutes, summed from the run logs, in the README.

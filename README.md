@@ -27,56 +27,58 @@ doc/crossed_corners.rst, and the notes on each design failure met while building
 
 ## Results
 
-The rows of the specification below come from one clean-clone run of `.ci/run` on commit "Harmonic count on P2 to
-P9, since P1 leads the sampling clock at slow_cold" (WORD = 80), beside a copy of the shared folder, with an empty
-HOME on the 8-core machine. The whole-circuit rows ran on the schematic netlists, with the lanes' vernier from its
-schematic, so the vernier's layout does not enter them. The vernier_step row ran on the extracted layout of the
-vernier core in the same run. No figure comes from the model, which is not built yet.
+The rows of the specification below come from one clean-clone run of `.ci/run` on commit 1275a7e ("CI checks
+for vvp, OpenROAD, Magic and Netgen and the stock flow's folder", WORD = 80), beside a copy of the shared folder,
+with an empty HOME on the 8-core machine. The whole-circuit rows ran on the schematic netlists, with the lanes'
+vernier from its schematic. The vernier_step row ran on the extracted layout of the vernier core, and the agreement
+and inl rows on the real-number model against schematic transistors, in the same run. The datasheet,
+doc/datasheet.rst, gives every figure of the run with its source.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | function_typical | mean step at typical (ps) | 9.5 to 10.5, typical only | 10.360 |  |  | met |
-| function_corners | period ratio from the tap spacing | 0.98 to 1.02 | 0.9996 | 1.0074 | 0.9913 | met |
+| function_corners | period ratio from the tap spacing | 0.98 to 1.02 | 0.9997 | 1.0075 | 0.9916 | met |
 | lock | lock time from EN (ns) | at most 500 | 207.0 | 184.5 | 151.9 | met |
-| step | mean step, worse edge (ps) | 9.5 to 10.5 | 10.360 | 10.163 | 10.208 | met |
-| supply | shift under the 50 mV square wave (ps) | at most 6 | 2.78 | 2.16 | 2.81 | met |
-| dither | full-code peak to peak after lock (ps) | at most 2 | 0.47 | 0.62 | 0.83 | met |
-| power | IP supply, locked (mW) | at most 3, typical only | 2.723 |  |  | met |
-| stability | overshoot of the full-code delay (%) | at most 10 | 5.47 | 4.47 | 3.42 | met |
-| startup | period ratio from an empty filter, EN high | 0.98 to 1.02 | 0.9993 | 1.0071 | 0.9846 | met |
-| linearity | largest DNL, 8 fixed-seed samples (LSB) | at most 0.5 | 0.059 to 0.091, all monotonic |  |  | met |
-| vernier_step | step of the extracted vernier at the locked stage delay (ps) | 9.5 to 10.5 | 9.795 | 9.641 | 9.710 | met |
-| agreement | model against transistors (ps) | at most 1 | not built |  |  | open |
-| logic rows | modulator bench, setup, hold, route |  | not built |  |  | open |
+| step | mean step, worse edge (ps) | 9.5 to 10.5 | 10.360 | 10.166 | 10.211 | met |
+| supply | shift under the 50 mV square wave (ps) | at most 6 | 2.56 | 2.06 | 3.21 | met |
+| dither | full-code peak to peak after lock (ps) | at most 2 | 0.60 | 0.61 | 0.82 | met |
+| power | IP supply, locked (mW) | at most 3, typical only | 2.724 |  |  | met |
+| stability | overshoot of the full-code delay (%) | at most 10 | 5.45 | 4.46 | 3.34 | met |
+| startup | period ratio from an empty filter, EN high | 0.98 to 1.02 | 0.9943 | 1.0013 | 0.9868 | met |
+| linearity | largest DNL, 8 fixed-seed samples (LSB) | at most 0.5 | 0.057 to 0.089, all monotonic |  |  | met |
+| agreement | model against transistors, locked step (ps) | at most 1 | 0.141 | 0.032 | 0.096 | met |
+| logic_bench | modulator testbench and reset test, failures | 0 | 0 |  |  | met |
+| logic_setup | worst setup slack, slow and fast Liberty (ns) | at least 0 | 0.067 |  |  | met |
+| logic_hold | worst hold slack, slow and fast Liberty (ns) | at least 0 | 0.058 |  |  | met |
+| logic_route | routing violations | 0 | 0 |  |  | met |
+| inl (stretch) | INL over all codes, model with mismatch (LSB) | 0.5 | 0.332 |  |  | met |
+| jitter (stretch) | line jitter at code 15, estimate from .noise (fs) | none | 1727 | 1602 | 1749 | printed |
+| vernier_step | step of the extracted vernier at the locked stage delay (ps) | 9.5 to 10.5 | 9.794 | 9.641 | 9.708 | met |
 
-The lock bench runs at reltol 3e-4, and its edge-to-edge noise (0.10, 0.21 and 0.09 ps at the three corners) is
-part of the dither figure. Step sigma over the 8 linearity samples reads 0.30 to 0.50 ps (worse edge), and the LSB
-10.18 to 10.45 ps. The planted start-up fault is caught by the startup row, and the planted layout fault by LVS.
-The power at slow_cold and fast_hot reads 1.84 and 4.20 mW, which the specification does not bound.
+Both configurations end SIGNOFF PASS: signoff/deskew.toml with every row met and its three planted faults caught,
+and signoff/vernier.toml with zero DRC errors in Magic's full rules and KLayout's deck, LVS matched on 234 devices
+and 21 ports, 863 fF of extracted wiring and 7,084 um2, and its layout fault caught by LVS. The pump's DN source
+drawn at half its units is caught by the startup row and moves the model's step from 10.2 to 8.6 ps at typical; the
+pump's start switch wired to VCTRL is caught by the startup row; the one-stage reset synchroniser in the modulator
+by its testbench. The extracted vernier step reads about 5.5 % below the schematic lanes, because the VCDL's
+schematic cells carry 2 fF of estimated wiring against the 13 fF drawn, which stands on the pending list with the
+project's other own figures not met.
 
-signoff/deskew.toml ends SIGNOFF OPEN, because the agreement and logic rows are not built and stand on the pending
-list. signoff/vernier.toml ends SIGNOFF PASS with zero DRC errors in Magic's full rules and KLayout's deck, LVS
-matched on 234 devices and 21 ports, 863 fF of extracted wiring and 7,084 um2. The row shares one load block
-between the two stages of each pair, with the load units and dC of both stages on one centroid (datasheet section
-6.4). Each stage node carries 12.9 fF of extracted wiring in the odd stages and 13.4 fF in the even ones. The
-vernier_step bench searches VCTRL for the locked stage delay of the word (537.8 to 539.5 ps against 5 ns / 9.3125 =
-536.9 ps), and the steps of the rising and falling data edges are 9.795 and 9.805 ps at typical, 9.699 and 9.641
-ps at slow_cold, and 9.710 and 9.743 ps at fast_hot. The extracted step reads 5.5 % below the schematic lanes at
-typical, because the schematic cells carry 2 fF of estimated wiring against the 13 fF drawn (signoff/pending).
+The model bench runs six block benches at the corner, locks the model from EN in Icarus, and runs the whole circuit
+for 150 ns from the VCTRL that the VCDL curve gives, reading the transistors' step from 120 to 150 ns at the loose
+tolerance. `signoff run` runs only the benches that a row uses, so the block benches run in CI inside the model
+bench, and code_change, cpbuf_stability, dsm_cosim, pfd_start and thermo_block run only by hand
+(`signoff sim signoff/deskew.toml BENCH --corner C`) and at the crossed corners with `make crossed`
+(doc/crossed_corners.rst).
 
-`signoff run` runs only the benches that a row uses. The block benches (vcdl_block, pfd_block, cp_block,
-cpbuf_stability, tapmux_block, dsm_cosim, thermo_block, lanebias_block) and code_change are therefore not run in CI.
-They run with `signoff sim signoff/deskew.toml BENCH --corner C`, and at the crossed corners with `make crossed`
-(doc/crossed_corners.rst). The project's own figures not met are in signoff/pending.
+The clean-clone run took 28.7 minutes of wall time (1,723 s) and 150.0 CPU minutes, summed from the 33 run and
+command logs by `make cputime`: lock 51.1, linearity 36.5, model 24.3, startup 8.5, startup faults 14.2,
+vernier_step 10.2, inl 3.1, dsm_flow 1.0, jitter 1.1 and dsm_bench under 0.1. The vernier's DRC, LVS and
+extraction took about 10 s more. A 2-core machine needs about 75 minutes for the simulations.
 
-The clean-clone run took 35.9 minutes of wall time (2,152 s) and 160.2 CPU minutes of simulation, summed from the
-20 run logs by `make cputime`. The vernier's DRC, LVS and extraction took about 10 s more. A 2-core machine needs
-about 80 minutes for the simulations. An earlier clean-clone run of the commit before it ended SIGNOFF FAIL, with
-the loop stuck at the rail at slow_cold on the lock bench (failure note "Start-up stuck with the line near half a
-period"), and is not counted here.
-
-The plots are doc/plots/lock_typical.png (the lock at typical from the clean-clone run) and doc/plots/vernier_layout.png
-(the left end of the drawn vernier row up to the first stage pair, from the layout that the run judged).
+The plots are doc/plots/lock_typical.png (the lock at typical) and doc/plots/linearity_typical.png (step and DNL of
+every code in the 8 samples), both from the run above, and doc/plots/vernier_layout.png (the left end of the drawn
+vernier row up to the first stage pair).
 
 ## Commands
 
@@ -88,7 +90,8 @@ Two commands need no other set-up on a machine with the tools below:
 | Tests of the measurement package | `make test` |
 
 Other targets: `make all` builds the xschem netlists, the modulator's Icarus model and the layout; `make signoff`
-runs the sign-off of the whole circuit; `make cputime` sums the CPU minutes of the last sign-off runs; `make trim`
+runs the sign-off of the whole circuit; `make model` runs the model bench at typical; `make plots` redraws the step
+and DNL plot from the last sign-off run; `make cputime` sums the CPU minutes of the last sign-off runs; `make trim`
 searches the modulator word at typical and rewrites benches/word.inc; `make crossed` runs the block benches at the
 crossed corners. CI runs `.ci/run`, which installs what it needs, builds, tests, runs `signoff run` on each
 configuration in signoff/, sums the CPU minutes and prints signoff/pending.
@@ -96,8 +99,9 @@ configuration in signoff/, sums the CPU minutes and prints signoff/pending.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), and ngspice 45 with
-its XSPICE code models and Icarus support (d_cosim, ivlng), xschem, Magic, Netgen, KLayout, Icarus Verilog and the
-sky130A kit under `$PDK_ROOT`. Python 3.11 with the packages pinned in requirements.txt runs the measurements and
+its XSPICE code models and Icarus support (d_cosim, ivlng), xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. The real-number model
+is in model/ (its README gives its equations), the modulator's testbench in tb/ and its flow script in flow/. Python 3.11 with the packages pinned in requirements.txt runs the measurements and
 tests.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every

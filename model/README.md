@@ -41,10 +41,14 @@ The bench then runs a short whole-circuit transient near lock and prints the mod
 steps and their difference. benches/inl.py drives vernier_model alone with model/inl_tb.sv for the INL with
 mismatch.
 
-To run the model by hand, write a deskew_params.svh (the run folder of a model bench holds one) and compile:
+model/params/ holds the deskew_params.svh of each corner, copied from the model bench's run folders in the
+clean-clone CI run that the README names; they are generated files, and benches/model.py writes them. To run the
+model by hand at a corner:
 
-    iverilog -g2012 -I RUNFOLDER -s lock_tb -o model.vvp rtl/dsm.sv model/*_model.sv model/lock_tb.sv
+    iverilog -g2012 -I model/params/typical -s lock_tb -o model.vvp rtl/dsm.sv model/*_model.sv model/lock_tb.sv
     vvp -n model.vvp +word=80 +stop_ps=600000 +edges=model_edges.csv
+
+The edge file lists every lane edge and, once a period, the loop's state; deskew.model reads it.
 
 ## 4 Limits
 
