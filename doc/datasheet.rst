@@ -331,6 +331,15 @@ gradient along the row therefore moves the two stages of a pair, whose cells swi
 bias and supply rails run the length of the row.
 
 
+8.5 Select register
+-------------------
+
+SEL must change while taps 9 and 10 are both high, a window of 2.5 ns - t_D (1.96 ns at the locked t_D). The
+select register is a kit dfxtp_2, clocked straight from the modulator's clock port, while the accumulator's
+registers sit behind one clock buffer. In the modulator's flow, clock to SEL is 0.933 ns at the kit's ss_n40C_1v60
+Liberty with the 5 % derate, against a budget of 1.0 ns that leaves the rest of the window to the tap buffer and
+the selector's own select path. A dfxtp_1 alone took 0.94 ns there before any clock buffer.
+
 9. Verification Status
 ======================
 

@@ -27,11 +27,11 @@ The modules and their sources are listed below.
 |---|---|---|---|
 | vcdl_model | tap k follows REFB by k x t_D(VCTRL), taken when the edge enters | 1/t_D against VCTRL, interpolated | vcdl_block |
 | tapmux_model | FB follows the selected tap, RREF follows REFB, each by its rise or fall delay | six path delays | tapmux_block |
-| pfd_model | tri-state detector, DN leads UP by the in-phase offset, reset after the overlap; EN synchronised on RREF | reset overlap, offset, release delay | pfd_block |
+| pfd_model | tri-state detector, DN leads UP by the in-phase offset, reset after the overlap; EN synchronised on RREF | reset overlap, offset; the release delay is a fixed 100 ps | pfd_block |
 | cp_model | i = I_idle(V) + I_up(V) UP - I_dn(V) DN into C1, and the switching charge at each reset; C1, R and C2 stepped by their exact solution | currents and charge at five levels, C1, R, C2 | cp_block |
 | lanebias_model | the lane's control follows VCTRL through one pole | mean of the two rails' time constants | lanebias_block |
 | vernier_model | DOUT follows DIN by latency x t_D,lane plus the steps of the first CODE stages | gain per direction, t_0, latency, per-stage errors | vernier_block, vcdl_block (t_0) |
-| deskew_model | the above with the modulator and its select register, ports as the IP | supply | the corner |
+| deskew_model | the above with the modulator and its select register, ports as the IP | supply; the select register's delay is a fixed 700 ps, inside the 1.94 ns window | the corner |
 
 ## 3 Use
 
