@@ -43,47 +43,57 @@ def options(argv):
 
 # ---------------------------------------------------------------- figures
 
+class DelayFigures:
+    """Relative-delay figures of one edge direction, from paired lane edges.
+
+    The overshoot is read while locking, before the locked window's dither.
+    """
+
+    def __init__(self, pairs, code, enable, locked, period):
+        self.pairs, self.code, self.enable, self.locked, self.period = pairs, code, enable, locked, period
+
+    def locked_delay(self, direction):
+        return window(self.pairs[direction], *self.locked, self.period, "locked window")[1]
+
+    def step(self, direction):
+        return np.mean(self.locked_delay(direction)) / self.code * 1e12
+
+    def dither(self, direction):
+        return np.ptp(self.locked_delay(direction)) * 1e12
+
+    def noise(self, direction):
+        return edge_noise(self.locked_delay(direction)) * 1e12
+
+    def supply(self, direction, span):
+        final = np.mean(self.locked_delay(direction))
+        delay = window(self.pairs[direction], *span, self.period, "supply window")[1]
+        return supply_shift(delay, final) * 1e12
+
+    def lock_time(self, direction):
+        final = np.mean(self.locked_delay(direction))
+        times, delay = window(self.pairs[direction], self.enable, self.locked[1], self.period, "from enable")
+        return settle_time(times, delay, final, self.enable) * 1e9
+
+    def delay_overshoot(self, direction):
+        final = np.mean(self.locked_delay(direction))
+        times, delay = window(self.pairs[direction], self.enable, self.locked[0], self.period, "while locking")
+        return overshoot(times, delay, self.enable, final, self.locked[0], LEAST_DELAY_TRAVEL)
+
+
 def measure(arguments):
     time, vectors, threshold = load(arguments.raw, VECTORS, arguments.vnom)
     period, enable, locked = arguments.period, arguments.enable, arguments.locked
     pairs = lane_pairs(time, vectors, threshold, period)
+    delays = DelayFigures(pairs, arguments.code, enable, locked, period)
     report = Report()
 
-    def locked_delay(direction):
-        return window(pairs[direction], *locked, period, "locked window")[1]
-
-    def step(direction):
-        return np.mean(locked_delay(direction)) / arguments.code * 1e12
-
-    def dither(direction):
-        return np.ptp(locked_delay(direction)) * 1e12
-
-    def noise(direction):
-        return edge_noise(locked_delay(direction)) * 1e12
-
-    def supply(direction):
-        final = np.mean(locked_delay(direction))
-        delay = window(pairs[direction], *arguments.psr, period, "supply window")[1]
-        return supply_shift(delay, final) * 1e12
-
-    def lock_time(direction):
-        final = np.mean(locked_delay(direction))
-        times, delay = window(pairs[direction], enable, locked[1], period, "from enable")
-        return settle_time(times, delay, final, enable) * 1e9
-
-    # The overshoot is read while locking, before the locked window's dither.
-    def delay_overshoot(direction):
-        final = np.mean(locked_delay(direction))
-        times, delay = window(pairs[direction], enable, locked[0], period, "while locking")
-        return overshoot(times, delay, enable, final, locked[0], LEAST_DELAY_TRAVEL)
-
     # relative delay, rise and fall apart
-    report.directions("step_ps", step, lambda values: farthest(values, arguments.target_step_ps))
-    report.directions("dither_ps", dither, largest)
-    report.directions("edge_noise_ps", noise, largest)
-    report.directions("psr_ps", supply, largest)
-    report.directions("lock_ns", lock_time, largest)
-    report.directions("overshoot_pct", delay_overshoot, largest)
+    report.directions("step_ps", delays.step, lambda values: farthest(values, arguments.target_step_ps))
+    report.directions("dither_ps", delays.dither, largest)
+    report.directions("edge_noise_ps", delays.noise, largest)
+    report.directions("psr_ps", lambda direction: delays.supply(direction, arguments.psr), largest)
+    report.directions("lock_ns", delays.lock_time, largest)
+    report.directions("overshoot_pct", delays.delay_overshoot, largest)
 
     # loop
     # The phase detector compares rising edges, so the taps are read on rising edges only.

@@ -8,10 +8,10 @@ import sys
 import numpy as np
 
 from .edges import DIRECTIONS, Unmeasured, crossings, pair_edges, tap_spacing, window
-from .figures import farthest, overshoot, period_ratio, settle_time
-from .report import Report, add_word, lane_pairs, load, parser, run
+from .figures import farthest, period_ratio
+from .lock import DelayFigures
+from .report import Report, add_word, lane_pairs, load, parser, run, span_ns
 
-LEAST_DELAY_TRAVEL = 1e-12   # s, smallest relative-delay travel for an overshoot
 COLUMNS = ("kind", "level", "time_ps", "vctrl", "td_ps")
 
 
@@ -61,27 +61,8 @@ def model_pairs(edges, period):
 # ---------------------------------------------------------------- model figures
 
 def model_report(edges, code, enable, locked, period, target):
-    pairs = model_pairs(edges, period)
+    delays = DelayFigures(model_pairs(edges, period), code, enable, locked, period)
     report = Report()
-
-    def locked_delay(direction):
-        return window(pairs[direction], *locked, period, "locked window")[1]
-
-    def step(direction):
-        return np.mean(locked_delay(direction)) / code * 1e12
-
-    def dither(direction):
-        return np.ptp(locked_delay(direction)) * 1e12
-
-    def lock_time(direction):
-        final = np.mean(locked_delay(direction))
-        times, delay = window(pairs[direction], enable, locked[1], period, "from enable")
-        return settle_time(times, delay, final, enable) * 1e9
-
-    def delay_overshoot(direction):
-        final = np.mean(locked_delay(direction))
-        times, delay = window(pairs[direction], enable, locked[0], period, "while locking")
-        return overshoot(times, delay, enable, final, locked[0], LEAST_DELAY_TRAVEL)
 
     def loop_mean(name, scale):
         loop = edges["loop"]
@@ -90,10 +71,10 @@ def model_report(edges, code, enable, locked, period, target):
             raise Unmeasured("no loop record in the locked window")
         return np.mean(loop[name][inside]) * scale
 
-    report.directions("step_ps", step, lambda values: farthest(values, target))
-    report.directions("dither_ps", dither, max)
-    report.directions("lock_ns", lock_time, max)
-    report.directions("overshoot_pct", delay_overshoot, max)
+    report.directions("step_ps", delays.step, lambda values: farthest(values, target))
+    report.directions("dither_ps", delays.dither, max)
+    report.directions("lock_ns", delays.lock_time, max)
+    report.directions("overshoot_pct", delays.delay_overshoot, max)
     report.measure("td_ps", lambda: loop_mean("td", 1e12))
     report.measure("vctrl_v", lambda: loop_mean("vctrl", 1))
     return report
@@ -133,20 +114,20 @@ def options(argv):
     result.add_argument("--locked-ns", type=float, nargs=2, default=[120, 150], metavar=("START", "STOP"))
     result.add_argument("--period-ns", type=float, default=5, help="reference period")
     arguments = result.parse_args(argv)
-    if not arguments.locked_ns[0] < arguments.locked_ns[1]:
-        result.error("--locked-ns must start before it stops")
+    if not arguments.period_ns > 0:
+        result.error("--period-ns must be positive")
+    arguments.locked = span_ns(result, arguments, "locked_ns")
+    arguments.period = arguments.period_ns * 1e-9
     return arguments
 
 
 def main(argv=None):
     arguments = options(argv)
-    period = arguments.period_ns * 1e-9
-    locked = tuple(value * 1e-9 for value in arguments.locked_ns)
 
     def measure():
         time, vectors, threshold = load(arguments.raw, ("dout_ip", "dout_ref", "tap9", "tap10", "vdd_ip"),
                                         arguments.vnom)
-        return run_report(time, vectors, threshold, arguments.word, locked, period)
+        return run_report(time, vectors, threshold, arguments.word, arguments.locked, arguments.period)
 
     return run(measure)
 
