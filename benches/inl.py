@@ -5,7 +5,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from deskew.bench import BenchError, child_minutes, deck, simulate    # noqa: E402
+from deskew.bench import BenchError, child_minutes, deck, icarus, simulate    # noqa: E402
 from deskew.edges import DIRECTIONS, Unmeasured                       # noqa: E402
 from deskew.inl import (CODES, code_delays, draw_errors, endpoint_inl,  # noqa: E402
                         read_model_delays, stage_spread)
@@ -66,16 +65,8 @@ def model_inl(folder, td, steps, latency, sigma, correlation):
     lines += [" ".join(f"{value:.6f}" for value in row) for row in errors]
     (folder / "inl_samples.txt").write_text("\n".join(lines) + "\n")
 
-    sources = [str(ROOT / "model" / "vernier_model.sv"), str(ROOT / "model" / "inl_tb.sv")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "inl_tb", "-o", str(folder / "inl.vvp"), *sources],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"the lane model does not compile: {compiled.stderr.strip()}")
-    ran = subprocess.run(["vvp", "-n", str(folder / "inl.vvp"), f"+samples={folder / 'inl_samples.txt'}",
-                          f"+delays={folder / 'inl_delays.csv'}"], cwd=folder, capture_output=True, text=True)
-    (folder / "vvp.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0 or "FATAL" in ran.stdout + ran.stderr:
-        raise BenchError(f"the lane model run failed, see {folder / 'vvp.log'}")
+    icarus("the lane model", "inl_tb", [ROOT / "model" / "vernier_model.sv", ROOT / "model" / "inl_tb.sv"], folder,
+           [f"+samples={folder / 'inl_samples.txt'}", f"+delays={folder / 'inl_delays.csv'}"])
 
     delays = read_model_delays(folder / "inl_delays.csv", SAMPLES)
     worst = {direction: np.array([endpoint_inl(row) for row in delays[direction]]) for direction in DIRECTIONS}

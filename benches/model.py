@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from deskew.bench import BenchError, child_minutes, deck, figures, need, simulate  # noqa: E402
+from deskew.bench import BenchError, child_minutes, deck, figures, icarus, need, simulate  # noqa: E402
 from deskew.edges import Unmeasured                                              # noqa: E402
 from deskew.model import EdgeFileError, model_report, read_edges                 # noqa: E402
 from deskew.report import word_file                                              # noqa: E402
@@ -137,18 +137,10 @@ def run_model(lines, word, folder):
     header = ["// deskew_params.svh: model parameters at one corner",
               "// Written by benches/model.py from the block benches of this run."]
     (folder / "deskew_params.svh").write_text("\n".join(header + lines) + "\n")
-    sources = [str(ROOT / source) for source in MODEL_SOURCES] + [str(ROOT / "model" / "lock_tb.sv")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", "lock_tb", "-o",
-                               str(folder / "model.vvp"), *sources], capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"the model does not compile: {compiled.stderr.strip()}")
+    sources = [ROOT / source for source in MODEL_SOURCES] + [ROOT / "model" / "lock_tb.sv"]
     edges = folder / "model_edges.csv"
-    ran = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), f"+word={word}",
-                          f"+stop_ps={MODEL_STOP * 1e12:.0f}", f"+edges={edges}"],
-                         cwd=folder, capture_output=True, text=True)
-    (folder / "vvp.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0 or "FATAL" in ran.stdout + ran.stderr:
-        raise BenchError(f"the model run failed, see {folder / 'vvp.log'}")
+    icarus("the model", "lock_tb", sources, folder,
+           [f"+word={word}", f"+stop_ps={MODEL_STOP * 1e12:.0f}", f"+edges={edges}"], [folder])
     try:
         return model_report(read_edges(edges), 15, ENABLE, MODEL_LOCK, PERIOD, 10.0)
     except (EdgeFileError, Unmeasured) as error:

@@ -69,6 +69,19 @@ def simulate(name, text, folder, may_fail=()):
     return text
 
 
+def icarus(what, top, sources, folder, plusargs=(), includes=()):
+    """Compile sources with Icarus Verilog and run top in folder; the log is vvp.log."""
+    program = folder / f"{top}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", *(f"-I{path}" for path in includes), "-s", top,
+                               "-o", str(program), *map(str, sources)], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"{what} does not compile: {compiled.stderr.strip()}")
+    ran = subprocess.run(["vvp", "-n", str(program), *plusargs], cwd=folder, capture_output=True, text=True)
+    (folder / "vvp.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0 or "FATAL" in ran.stdout + ran.stderr:
+        raise BenchError(f"{what} run failed, see {folder / 'vvp.log'}")
+
+
 def figures(text):
     """Every "name = number" line of a log."""
     return {name: float(value) for name, value in
