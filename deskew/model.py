@@ -85,10 +85,8 @@ def model_report(edges, code, enable, locked, period, target):
 def run_report(time, vectors, threshold, word, locked, period):
     """Step of each edge direction and the period ratio of a short lock run."""
     pairs = lane_pairs(time, vectors, threshold, period)
+    delays = DelayFigures(pairs, 15, locked[0], locked, period)
     report = Report()
-
-    def step(direction):
-        return np.mean(window(pairs[direction], *locked, period, "locked window")[1]) / 15 * 1e12
 
     def drift(direction):
         times, delay = window(pairs[direction], *locked, period, "locked window")
@@ -99,7 +97,7 @@ def run_report(time, vectors, threshold, word, locked, period):
     taps = {name: crossings(time, vectors[name], threshold)["rise"] for name in ("tap9", "tap10")}
 
     for direction in DIRECTIONS:
-        report.measure(f"step_ps_{direction}", lambda direction=direction: step(direction))
+        report.measure(f"step_ps_{direction}", lambda direction=direction: delays.step(direction))
         report.measure(f"step_drift_ps_{direction}", lambda direction=direction: drift(direction))
     report.measure("period_ratio", lambda: period_ratio(
         tap_spacing(taps["tap9"], taps["tap10"], *locked, period), word, period))
