@@ -17,3 +17,7 @@ a secant from either side of the typical lock (1.2 CPU minutes a sample from 2.0
 raise the supply figure (2.56 ps at typical in the run below, 2.78 ps before), which cut the bench from 23.3 to 17.3
 CPU minutes at typical. The clean-clone run of commit 1275a7e summed 150.0 CPU minutes over 33 logs in 28.7 minutes
 of wall time on 8 cores.
+
+The first secant search of the linearity bench ran 15 ns, which ends before the second REFB rise reaches tap 10
+(REFB is inverted from REF, so its second rise comes near 9.9 ns), and every run of both samples failed to measure.
+The search runs are 18 ns.

@@ -74,7 +74,10 @@ bench, and code_change, cpbuf_stability, dsm_cosim, pfd_start and thermo_block r
 The clean-clone run took 28.7 minutes of wall time (1,723 s) and 150.0 CPU minutes, summed from the 33 run and
 command logs by `make cputime`: lock 51.1, linearity 36.5, model 24.3, startup 8.5, startup faults 14.2,
 vernier_step 10.2, inl 3.1, dsm_flow 1.0, jitter 1.1 and dsm_bench under 0.1. The vernier's DRC, LVS and
-extraction took about 10 s more. A 2-core machine needs about 75 minutes for the simulations.
+extraction took about 10 s more. A 2-core machine needs about 75 minutes for the simulations. A second clean-clone
+run, on commit 1488902 after the measurement and bench code was refactored with its figures unchanged, also exited 0
+with both configurations SIGNOFF PASS and the same agreement and INL figures, in 29.6 minutes of wall time (1,776 s)
+and 157.0 CPU minutes over 33 logs.
 
 The plots are doc/plots/lock_typical.png (the lock at typical) and doc/plots/linearity_typical.png (step and DNL of
 every code in the 8 samples), both from the run above, and doc/plots/vernier_layout.png (the left end of the drawn
