@@ -9,12 +9,16 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG    := signoff/deskew.toml
 RUN       ?= last signoff run of $(CONFIG), schematic netlists
 
+# ngspice's heap on transparent huge pages: the start-up bench at typical read
+# 5.17 against 5.86 CPU minutes side by side, with the same iterations and figures.
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
+
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout rtl deps test lock model plots trim crossed signoff cputime pending clean
+.PHONY: all netlist layout pex rtl deps test lock model plots trim crossed drawn signoff cputime pending clean
 
-all: netlist rtl layout
+all: netlist rtl layout pex
 
 # ---------------------------------------------------------------- leaf netlists
 # xschem wants a writable .xschem folder in HOME; an empty CI HOME has none.
@@ -42,6 +46,15 @@ build/layout/vernier.mag: layout/vernier.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/vernier.log 2>&1
 	@grep '^\(size\|m1 shorts\|drc\):' build/layout/vernier.log
+
+# The benches simulate Magic's extraction of the vernier with its parallel
+# devices merged. signoff extracts it with the configuration's own netlist
+# left out (pex empty), since that netlist is the one made here.
+pex: build/pex/vernier.spice
+
+build/pex/vernier.spice: build/layout/vernier.mag build/lvs/vernier.spice deskew/netlist.py
+	signoff extract signoff/vernier.toml -D pex= vernier
+	$(PYTHON) -m deskew.netlist build/extracted/vernier.spice $@
 
 build/lvs/vernier.spice: xschem/vernier.sch $(SOURCES)
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -116,6 +129,21 @@ BLOCKS  := vcdl_block vernier_block pfd_block pfd_start cp_block cpbuf_stability
 
 crossed: all
 	signoff sim benches/crossed.toml $(BLOCKS) --corner $(CROSSED) -j 4
+
+# ---------------------------------------------------------------- drawn lanes
+# The drawn lanes outside CI: on a held bias the step at the corners that bound
+# it and the supply shift at the specification's corners, and in closed loop
+# the step at its high corners with sparse data and at its low ones with dense
+# data; the supply row's four ripple starts come from its own at. Each command
+# writes its own folder. doc/drawn_corners.rst holds the figures of their
+# spec/values.csv.
+BOUNDS := typical,slow_cold,fast_hot,tt_cold_high,ss_cold_high,ss_hot
+
+drawn: all
+	signoff sim benches/drawn.toml vernier_step --corner $(BOUNDS) -j 6 --out build/drawn/step
+	signoff sim benches/drawn.toml supply_drawn --corner typical,slow_cold,fast_hot -j 6 --out build/drawn/supply
+	signoff sim benches/drawn.toml lock_drawn --corner tt_cold_high,ss_cold_high --at data_mhz=62.5 -j 2 --out build/drawn/lock_high
+	signoff sim benches/drawn.toml lock_drawn --corner typical,slow_cold,ss_hot --at data_mhz=185 -j 3 --out build/drawn/lock_low
 
 # ---------------------------------------------------------------- sign-off
 signoff: all

@@ -26,6 +26,8 @@ def options(argv):
     result.add_argument("--locked-ns", type=float, nargs=2, default=[360, 440], metavar=("START", "STOP"))
     result.add_argument("--psr-ns", type=float, nargs=2, default=[440, 520], metavar=("START", "STOP"))
     result.add_argument("--period-ns", type=float, default=5, help="reference period")
+    result.add_argument("--data-mhz", type=float,
+                        help="frequency of a data clock unrelated to the reference (default: DIN is the reference)")
     result.add_argument("--target-step-ps", type=float, default=10)
     arguments = result.parse_args(argv)
     if arguments.code < 1:
@@ -36,6 +38,9 @@ def options(argv):
     arguments.psr = span_ns(result, arguments, "psr_ns")
     arguments.enable = arguments.en_ns * 1e-9
     arguments.period = arguments.period_ns * 1e-9
+    if arguments.data_mhz is not None and not arguments.data_mhz > 0:
+        result.error("--data-mhz must be positive")
+    arguments.data_period = arguments.period if arguments.data_mhz is None else 1e-6 / arguments.data_mhz
     if not arguments.enable < arguments.locked[0]:
         result.error("--en-ns must come before the locked window")
     return arguments
@@ -83,8 +88,8 @@ class DelayFigures:
 def measure(arguments):
     time, vectors, threshold = load(arguments.raw, VECTORS, arguments.vnom)
     period, enable, locked = arguments.period, arguments.enable, arguments.locked
-    pairs = lane_pairs(time, vectors, threshold, period)
-    delays = DelayFigures(pairs, arguments.code, enable, locked, period)
+    pairs = lane_pairs(time, vectors, threshold, arguments.data_period)
+    delays = DelayFigures(pairs, arguments.code, enable, locked, arguments.data_period)
     report = Report()
 
     # relative delay, rise and fall apart
@@ -106,10 +111,9 @@ def measure(arguments):
     report.measure("period_ratio", lambda: np.mean(ratios(*locked)))
     report.measure("harmonic_max", lambda: np.max(ratios(enable, locked[1])))
 
-    # VCTRL is sampled once a period, on the reference lane's rising edges.
+    # VCTRL is sampled once a period, on the rising edges of tap 10.
     def vctrl_period_two():
-        sampled = crossings(time, vectors["dout_ref"], threshold)["rise"]
-        sampled = sampled[(sampled >= locked[0]) & (sampled < locked[1])]
+        sampled = taps["tap10"][(taps["tap10"] >= locked[0]) & (taps["tap10"] < locked[1])]
         return period_two(np.interp(sampled, time, vectors["vctrl"])) * 1e3
 
     report.measure("vctrl_p2_mv", vctrl_period_two)

@@ -29,7 +29,7 @@ below.
                   +--REFB--------|---------------------------|------------+---------+                        v
                                  |                           +--> DSM (WORD) --> select register     bias generator
   EN -------------------------------------------> PFD: synchroniser, preset, harmonic block, edge skip   | VBN, VBP
-  CODE --> THERMO --T[15:1]--+        VBN,VBP --> LANEBIAS --VBNF,VBPF--+                           (to other lanes)
+  CODE --> THERMO --T[15:1]--+        VBN,VBP --> LANEBIAS --VBNF,VBPF--+                           (locked bias)
                              v                                          v
   DIN -----------------> VERNIER: 15 x (starved cell, dC switched by T[k]) ------------------------------> DOUT
 
@@ -48,7 +48,7 @@ WORD[7:0]     in         modulator word; a multiple of 16 from 64 to 192
 CODE[3:0]     in         delay code, 10 ps per count
 DIN           in         lane data
 DOUT          out        delayed data
-VBN, VBP      out        locked bias for the other three lanes
+VBN, VBP      out        locked bias; further lanes on these ports are not yet supported
 ============  =========  =======================================================================
 
 3. Operation
@@ -90,16 +90,18 @@ after any interruption of REF, so that the loop restarts from the preset state.
 
 WORD must be a multiple of 16 between 64 and 192. The modulator's pattern then repeats within 16 cycles (80 ns),
 and its tap dither stays within the dither budget. The modulator's testbench checks every word of this grid
-cycle by cycle against a reference model, with a reset in mid-pattern. WORD is set once at typical for a 10 ps step and is held at
-every corner. ``make trim`` searches it on the whole circuit. The value in use, 80, is in benches/word.inc with the
-runs that set it, which were lock runs at typical and not a trim run.
+cycle by cycle against a reference model, with a reset in mid-pattern. WORD is set once and is held at every corner.
+``make trim`` searches it at typical on the whole circuit. The value in use, 128, is in benches/word.inc with the
+runs that set it, which were runs of the drawn lanes at the corners that bound the step and not a trim run.
 
 3.5 Code changes
 ----------------
 
-CODE may change while data edges are in the line. A code change moves only the charge of dC on the nodes of the
-stages it switches, so it makes no extra DOUT edge. The edge in flight at the change is delayed by a value between
-the old and the new code.
+A code change moves only the charge of dC on the nodes of the stages it switches, so it makes no extra DOUT edge
+(code_change bench, schematic lanes). On the drawn vernier the select lines also couple about 1.3 fF into the
+lane's filtered NMOS bias, so a code change disturbs that bias, and the edges in flight and those that follow
+within a few lane-filter time constants need not be delayed between the old and the new code. The code_change
+bench has not been run on the drawn lanes. Change CODE while DIN is idle.
 
 
 4. Characteristics
@@ -108,7 +110,8 @@ the old and the new code.
 4.1 Conditions
 --------------
 
-Every figure below comes from one clean-clone run of ``.ci/run`` on commit 1275a7e (WORD = 80), and each table says
+Every figure below comes from one clean-clone run of ``.ci/run`` on commit db5d033 (WORD = 128), unless a section
+names another run, and each table says
 whether a figure comes from the schematic netlists, the extracted vernier layout or the real-number model. The
 whole-circuit benches run the lanes from the vernier's schematic. The corners are the specification's.
 
@@ -123,79 +126,112 @@ fast_hot   ff       1.98 V  85 C     low
 4.2 Whole circuit
 -----------------
 
-The lock bench runs the macro at code 15 against a second lane at code 0 from EN, and the startup bench the loop
-alone from an empty filter with EN high. The figures below are from the schematic netlists. Relative-delay figures
-give the worse of the rising and falling data edges.
+The lock bench runs the macro at code 15 against a second lane at code 0 from EN, with DIN driven by the reference
+clock, and the startup bench the loop alone from an empty filter with EN high. The figures below are from the
+schematic netlists, the lanes included. Relative-delay figures give the worse of the rising and falling data
+edges.
 
 =====================================  ===============  =======  =========  ========
 Figure (row)                           Limit            typical  slow_cold  fast_hot
 =====================================  ===============  =======  =========  ========
-Mean step, ps (step)                   9.5 to 10.5      10.360   10.166     10.211
-Step, rising / falling data edge, ps                    10.28 /  10.03 /    10.21 /
-                                                        10.36    10.17      10.19
-Period ratio (function_corners)        0.98 to 1.02     0.9997   1.0075     0.9916
-Lock time from EN, ns (lock)           at most 500      207.0    184.5      151.9
-Overshoot, % (stability)               at most 10       5.45     4.46       3.34
-Dither, ps (dither)                    at most 2        0.60     0.61       0.82
-Edge-to-edge noise in the dither, ps                    0.13     0.16       0.09
-Supply shift, ps (supply)              at most 6        2.56     2.06       3.21
-Power, mW (power)                      at most 3        2.724    1.842      4.199
-Start-up period ratio (startup)        0.98 to 1.02     0.9943   1.0013     0.9868
+Mean step, ps (step)                   9.5 to 10.5      10.128   9.742      10.019
+Step, rising / falling data edge, ps                    10.03 /  9.74 /     10.02 /
+                                                        10.13    9.87       10.00
+Period ratio (function_corners)        0.98 to 1.02     1.0007   1.0083     0.9918
+Lock time from EN, ns (lock)           at most 500      209.4    239.5      164.4
+Overshoot, % (stability)               at most 10       6.21     5.19       3.65
+Dither, ps (dither)                    at most 2        0.48     0.71       0.13
+Edge-to-edge noise in the dither, ps                    0.26     0.29       0.05
+Supply shift, ps (supply)              at most 6        2.89     1.86       3.18
+Power, mW (power)                      at most 3        2.765    1.878      4.272
+Start-up period ratio (startup)        0.98 to 1.02     1.0094   1.0044     0.9865
 =====================================  ===============  =======  =========  ========
 
-The specification bounds power at typical only.
+The specification bounds power at typical only. The power figure is on schematic lanes, and the modulator's logic
+is not included, because its RTL draws no current in co-simulation. On the drawn lanes the power in closed loop
+is 2.887 mW without the modulator's logic (section 4.3), so the power row is not shown to hold on the drawn
+macro. The supply row holds here, on schematic lanes with DIN driven by REF; on the drawn lanes with data
+unrelated to REF it is missed at all three corners (section 4.3, signoff/pending). The dither row is read
+with DIN driven by REF. With 185 MHz data unrelated to REF, on the drawn lanes, it reads 0.52 and 0.54 ps at
+typical and slow_cold (section 4.3); fast_hot has not been run with such data.
 
-4.3 Mismatch
+4.3 Drawn lanes
+---------------
+
+The vernier_step bench runs two lanes of the drawn vernier (extracted, parallel devices merged) on the bias of the
+VCTRL that gives the word's stage delay, with 185 MHz data unrelated to REF from a kit buffer, and reads the step
+after the lanes' rails settle. CI runs it at the three corners. ``make drawn`` runs it at three more corners that
+bound the step, the same lanes under the supply square wave, and the lock bench on the drawn lanes in closed loop
+(Deskew Delay: Drawn Lanes at Corners, section 2, run of commit 30cb40d, word 128; the supply shift from runs of
+commit f4f6a8f with the ripple started at four phases 135 ps apart, the largest of the four).
+
+=================================================  =========  =========  =========  ======================
+Figure (row)                                       typical    slow_cold  fast_hot   Limit
+=================================================  =========  =========  =========  ======================
+Step of the drawn lanes, ps (vernier_step)         10.217     9.587      10.065     9.5 to 10.5
+Step on a held bias, ps (make drawn)               10.224     9.585      9.938      9.5 to 10.5
+Step in closed loop, ps (make drawn)               10.132     9.603                 9.5 to 10.5
+Supply shift on a held bias, ps (supply_drawn)     7.99       10.61      6.13       at most 6
+Dither in closed loop, ps (make drawn)             0.52       0.54                  at most 2
+Power in closed loop, mW (make drawn)              2.887                            at most 3
+=================================================  =========  =========  =========  ======================
+
+On the held bias the step reads 9.585 to 10.495 ps over the six corners of Deskew Delay: Drawn Lanes at Corners,
+section 2. In closed loop the step reads 10.396 ps at typical devices, 1.98 V and -40 C and 10.421 ps at slow
+devices there, with 62.5 MHz data, which raises the step, and 9.635 ps at slow devices, 1.62 V and 85 C with 185 MHz
+data; at slow_cold and at slow devices, 1.62 V and 85 C it reads 9.675 to 9.928 ps with 62.5 MHz data and with 200
+MHz data at a fixed phase to REF (runs of commit 65700e1). At word 80 the same four supply runs read at most 8.33,
+11.00 and 6.33 ps at typical, slow_cold and fast_hot (commit e266f09 with word.inc at 80), so word 128 holds the
+step at the cold, high-supply corners without raising the supply shift. The power leaves out the modulator's logic
+(section 4.2).
+
+4.4 Mismatch
 ------------
 
 The linearity bench sweeps every code on one lane at the VCDL bias that gives the word's stage delay, in 8
-fixed-seed mismatch samples at typical (schematic). The vernier_step bench runs the extracted vernier core in the
-same set-up at every corner.
+fixed-seed mismatch samples at typical (schematic).
 
 =================================================  ==============================================
 Figure                                             Value
 =================================================  ==============================================
-Largest DNL over 8 samples (linearity row)         0.057 to 0.089 LSB, limit 0.5; all monotonic
-Step sigma over the 15 steps of a sample           0.31 to 0.49 ps
-LSB, rising / falling data edge                    10.18 to 10.33 / 10.28 to 10.46 ps
-Extracted vernier step (vernier_step row)          9.794, 9.641, 9.708 ps at typical, slow_cold,
-                                                   fast_hot; limit 9.5 to 10.5
+Largest DNL over 8 samples (linearity row)         0.106 to 0.183 LSB, limit 0.5; all monotonic
+Largest DNL, rising / falling data edges           0.057 to 0.115 / 0.106 to 0.183 LSB
+Step sigma over the 15 steps of a sample           0.62 to 0.89 ps
+LSB, rising / falling data edge                    9.91 to 10.10 / 9.94 to 10.17 ps
 =================================================  ==============================================
 
-The extracted step reads about 5.5 % below the schematic lanes, because the VCDL's schematic cells carry 2 fF of
-estimated wiring against the 13 fF drawn on the lane's node (signoff/pending).
-
-4.4 Model
+4.5 Model
 ---------
 
 The model bench runs the block benches at the corner, takes the model's parameters from them, locks the model from
 EN, and runs the whole circuit for 150 ns from the VCTRL that the VCDL curve gives for the word's stage delay, at
-the loose tolerance. The transistors' step is read from 120 to 150 ns. At typical that window stands 0.05 to 0.08
-ps above the lock bench's locked window (failure note "Short whole-circuit run thrown off at its start").
+the loose tolerance. The transistors' step is read from 120 to 150 ns. At typical that window reads 10.09 / 10.12
+ps for rising / falling data edges, against 10.03 / 10.13 ps in the lock bench's locked window (failure note
+"Short whole-circuit run thrown off at its start").
 
 =========================================  ===============  =========  =========  =========
 Figure                                     Limit            typical    slow_cold  fast_hot
 =========================================  ===============  =========  =========  =========
-Agreement, ps (agreement row)              at most 1        0.141      0.032      0.096
-Edge of the worse agreement                                 rising     rising     rising
-Model step, rising / falling, ps                            10.16 /    9.87 /     10.15 /
-                                                            10.25      9.97       10.14
-Transistor step, rising / falling, ps                       10.30 /    9.90 /     10.25 /
-                                                            10.26      9.95       10.23
-Short run period ratio (schematic)                          1.013      1.013      0.996
-Model lock time from EN, ns                                 151.7      214.3      119.2
-Model overshoot, %                                          0.57       1.09       0.94
-Model dither, ps                                            0.91       0.74       1.23
+Agreement, ps (agreement row)              at most 1        0.143      0.170      0.259
+Edge of the worse agreement                                 rising     falling    falling
+Model step, rising / falling, ps                            9.95 /     9.58 /     10.03 /
+                                                            10.06      9.69       10.01
+Transistor step, rising / falling, ps                       10.09 /    9.58 /     10.14 /
+                                                            10.12      9.86       10.27
+Short run period ratio (schematic)                          1.010      1.017      0.996
+Model lock time from EN, ns                                 151.7      216.8      116.7
+Model overshoot, %                                          0.07       0.07       0.09
+Model dither, ps                                            0.11       0.07       0.14
 =========================================  ===============  =========  =========  =========
 
 The model leaves out the bias generator's poles, so its lock is better damped than the transistors' (Real-Number
 Model, section 4). The INL with mismatch runs on the model's lane at typical. Its stage-step spread is measured on
-three mismatched lines against a code-0 line on the VCDL's rails (schematic, seed 1, 45 stages): 4.74 % of the
-9.82 ps mean step for rising data edges and 4.25 % of 9.85 ps for falling ones, with a correlation of -0.16 between
-the two. Over 1,000 model samples the largest INL is 0.332 LSB (0.268 LSB for falling edges), the median 0.119 LSB,
+three mismatched lines against a code-0 line on the VCDL's rails (schematic, seed 1, 45 stages): 6.64 % of the
+9.52 ps mean step for rising data edges and 6.44 % of 9.71 ps for falling ones, with a correlation of -0.42 between
+the two. Over 1,000 model samples the largest INL is 0.467 LSB (0.431 LSB for falling edges), the median 0.174 LSB,
 and no sample exceeds 0.5 LSB (inl stretch row).
 
-4.5 Jitter
+4.6 Jitter
 ----------
 
 The line's jitter at full code is an estimate from .noise at operating points, because ngspice has no periodic
@@ -206,12 +242,12 @@ the line's sensitivity to each rail.
 =========================================  =========  =========  =========
 Estimate, fs rms, worse data edge          typical    slow_cold  fast_hot
 =========================================  =========  =========  =========
-Line jitter at code 15 (jitter row)        1727       1602       1749
-Stage noise part                           1385       1388       1327
-Bias noise part                            1032       801        1139
+Line jitter at code 15 (jitter row)        1674       1545       1703
+Stage noise part                           1360       1342       1294
+Bias noise part                            975        767        1107
 =========================================  =========  =========  =========
 
-4.6 Modulator
+4.7 Modulator
 -------------
 
 The modulator's RTL passes its Icarus testbench and reset test, and the stock OpenROAD flow places and routes it on
@@ -231,26 +267,29 @@ Clock to SEL at the slow corner                    1.0 ns budget    0.933 ns
 ================
 
 The model bench prints the block figures below at each corner in the same run (schematic). The stage delay target
-is 5 ns / 9.3125 = 536.9 ps.
+is 5 ns / 9.5 = 526.3 ps.
 
 =============================================  =============  =============  =============
 Figure                                         typical        slow_cold      fast_hot
 =============================================  =============  =============  =============
-VCTRL for the target stage delay, V            0.804          0.885          0.761
-t_0 of a VCDL stage, ps                        97.9           141.7          -3.0
-Selector offset, FB less RREF, ps              -1.62          -1.91          -0.69
+VCTRL for the target stage delay, V            0.812          0.896          0.768
+t_0 of a VCDL stage, ps                        97.9           174.8          -3.0
+Selector offset, FB less RREF, ps              -1.15          -1.28          -0.45
 PFD reset overlap, ps                          399.6          626.7          293.1
 PFD offset, DN less UP width, ps               -0.99          -4.19          5.27
 PFD gain, DN / UP                              1.00 / 1.03    0.95 / 1.10    1.09 / 0.91
-Pump UP / DN current at lock, uA               50.0 / 49.9    43.9 / 43.5    61.3 / 62.2
+Pump UP / DN current at lock, uA               51.3 / 51.2    45.3 / 44.9    62.6 / 63.5
 Loop filter C1, R, C2                          2.61 pF,       2.94 pF,       2.30 pF,
                                                4.77 kOhm,     6.22 kOhm,     4.08 kOhm,
                                                0.563 pF       0.520 pF       0.519 pF
 Lane filter time constant, VBNF / VBPF, ns     14.8 / 15.0    17.3 / 13.6    12.3 / 14.8
-Vernier step at its t_D, rising / falling, ps  10.24 / 10.33  9.95 / 10.05   10.25 / 10.24
-(t_D of the vernier bench, ps)                 541.6          539.9          542.8
-Lane latency at code 0, ns                     4.69           4.78           4.64
+Vernier step at its t_D, rising / falling, ps  10.03 / 10.14  9.67 / 9.79    10.12 / 10.11
+(t_D of the vernier bench, ps)                 530.9          529.4          532.1
+Lane latency at code 0, ns (a)                 4.66           4.70           4.62
 =============================================  =============  =============  =============
+
+(a) Schematic lanes. The drawn lane is slower, because its nodes carry about 13 fF of drawn wiring against the 2 fF
+estimate of the schematic cells (signoff/pending); no bench of the project reads its latency.
 
 6. Plots
 ========
@@ -330,6 +369,11 @@ the P units crossed, so each stage's load units and dC pair have their centroid 
 gradient along the row therefore moves the two stages of a pair, whose cells switch on opposite edges, alike. The
 bias and supply rails run the length of the row.
 
+The bias rails run on metal 2 beside the select and code tracks, whose levels follow CODE. A VSS line parts VBNF
+from the SB tracks and a VDD line parts the T tracks from VBPF, each the rail that its bias is decoupled to, so a
+supply edge reaches the bias of a code-0 and a code-15 lane alike. The lead-out node drives a low-threshold
+inverter of its own and a low-threshold driver at the row's right end, so that the output path moves little with
+the supply.
 
 8.5 Select register
 -------------------
@@ -346,6 +390,9 @@ the selector's own select path. A dfxtp_1 alone took 0.94 ns there before any cl
 In the run above signoff/deskew.toml and signoff/vernier.toml both end SIGNOFF PASS. The planted faults are caught:
 the pump's DN source at five units by the startup row, the pump start switch on VCTRL by the startup row, the
 one-stage reset synchroniser by the modulator's testbench, and the swapped select order in the vernier layout by
-LVS. The project's own figures that are not met yet, such as the cell's t_0 against its 10 % budget, are listed
-with their best figures in signoff/pending, which CI prints. The failures met while building, with their causes
-and fixes, are in doc/failures/.
+LVS. The run itself exited 1 on CI's CPU gate alone: it summed 355.8 CPU minutes against 180, and a clean-clone
+run of commit f4f6a8f, which gave the same figures, 260.0 (README, failure note "CPU sum over its limit on a loaded
+machine"). The specification's rows missed on the drawn lanes (the supply row,
+and the power row not shown below its limit) and the project's own figures that are not met yet, such as the
+cell's t_0 against its 10 % budget, are listed with their best figures in signoff/pending, which CI prints. The
+failures met while building, with their causes and fixes, are in doc/failures/.

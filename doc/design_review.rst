@@ -186,7 +186,7 @@ Revision 2 was read by one reviewer working from the kit's model parameters and 
        node, so odd and even codes differ by up to 0.8 LSB.
      - fatal
      - A full-swing switch, and dC built to give equal charge to both edges.
-     - ``vernier_step`` cell-edge steps (extracted); ``vernier_block``; ``linearity`` row.
+     - ``vernier_step`` rising and falling data-edge steps (extracted); ``vernier_block``; ``linearity`` row.
    * - E2
      - An odd number of inverting cells per VCDL stage puts taps 9 and 10 in opposite polarity and locks 25% short.
      - serious
@@ -234,3 +234,20 @@ forced it.
      - Shorter searches and windows, the lock bench's supply window at the loose tolerance, and a model bench that
        starts its whole-circuit run near lock.
      - CI's CPU minutes, summed from the run logs, in the README.
+   * - F3
+     - A supply edge between the two lanes' exits moved the drawn lanes' full-code delay 11.6 ps: select lines
+       coupled into VBNF, and the output path was slow.
+     - serious
+     - Guard lines beside the bias rails, low-threshold output stages; slow_cold and fast_hot still miss (pending).
+     - ``supply_drawn`` (``make drawn``).
+   * - F4
+     - With word 80 the drawn lanes' step reached 10.66 ps at typical devices, 1.98 V, -40 C.
+     - serious
+     - Word 128, set from the drawn lanes at the bounding corners; over four ripple phases its supply shift is
+       below word 80's at each corner.
+     - ``step_held``, ``step_drawn`` and ``supply_drawn`` rows (``make drawn``); ``vernier_step``.
+   * - F5
+     - The datasheet gave schematic-lane power, latency and code-change behaviour as the drawn macro's.
+     - minor
+     - Each figure names its lanes and data; the drawn macro's open items are listed.
+     - ``doc/drawn_corners.rst``; signoff/pending.

@@ -23,8 +23,10 @@ array set size {
     MSN  {0.15  1     1  1   std}
     MIP  {0.15  2     1  1   std}
     MIN  {0.15  1     1  1   std}
-    MOP  {0.15  2     1  1   std}
-    MON  {0.15  1     1  1   std}
+    MXP  {0.35  3     1  1   lvt}
+    MXN  {0.15  0.84  1  1   lvt}
+    MOP  {0.35  7     2  1   lvt}
+    MON  {0.15  2     1  1   lvt}
 }
 
 # ---------------------------------------------------------------- floor plan
@@ -69,7 +71,9 @@ set yN [expr {[lindex $railN 1] + 0.6 + $tallN}]
 
 # Channel rows between the two bands, bottom to top. The P dC units of a pair
 # are crossed, so the first stage's S runs on SX past the second stage's unit.
-set rows {SN GN VBNF SB S SX C0 C1 T VBPF GP SP}
+# Supply lines on GUARDN and GUARDP part the bias rails from the select and
+# code tracks, whose level follows CODE (see the shields below).
+set rows {SN GN VBNF GUARDN SB S SX C0 C1 T GUARDP VBPF GP SP}
 set y [expr {$yN + 0.5}]
 foreach row $rows {
     set row_y($row) $y
@@ -154,8 +158,10 @@ proc m1 {net x0 y0 x1 y1} {
     rect m1 $x0 $y0 $x1 $y1
 }
 
-# Track: one m2 segment a net, on its row
-proc hook {net row x} {
+# Track: one m2 segment a net, on its row. A net that needs a second segment on
+# another row gives that segment a key of its own.
+proc hook {net row x {key {}}} {
+    if {$key eq ""} {set key $net}
     set y $::row_y($row)
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     m1 $net [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -165,11 +171,11 @@ proc hook {net row x} {
         }
     }
     lappend ::hooks($net) $x
-    if {[info exists ::track($net)]} {
-        lassign $::track($net) r x0 x1
-        set ::track($net) [list $row [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    if {[info exists ::track($key)]} {
+        lassign $::track($key) r x0 x1
+        set ::track($key) [list $row [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
     } else {
-        set ::track($net) [list $row $x $x]
+        set ::track($key) [list $row $x $x]
     }
 }
 proc reach {net x} {
@@ -342,16 +348,19 @@ proc cell {kind index at p srow} {
     gatebar $dp PB [expr {$sx(3) - $pad}]
     joined $A [expr {$sx(3) - $pad}] $arow
 
+    # the lead-out node also runs on T to the output stages, from its P stub
+    if {$kind eq "last"} {hook $Y T [lindex $dp 1 1] LASTY}
+
     # tap inverter, its output joined straight across the channel
     lassign [pair MYN MYP $sx(4) {{VSS -} {VDD -}}] dn dp
     set yb [lindex $dn 1 1]
     rect mcon [expr {$yb - 0.085}] [expr {$::yN - 0.285}] [expr {$yb + 0.085}] [expr {$::yN - 0.115}]
     rect mcon [expr {$yb - 0.085}] [expr {$::yP + 0.115}] [expr {$yb + 0.085}] [expr {$::yP + 0.285}]
     m1 [expr {$kind eq "last" ? "LASTB" : "YB$index"}] [expr {$yb - 0.115}] [expr {$::yN - 0.345}] [expr {$yb + 0.115}] [expr {$::yP + 0.345}]
-    if {$kind eq "last"} {hook LASTB T $yb}
     gatebar $dn NB [expr {$sx(4) - $pad}]
     gatebar $dp PB [expr {$sx(4) - $pad}]
     joined $Y [expr {$sx(4) - $pad}] $yrow
+
     set comb [lindex $dn 2 0 1]
 
     # lead and last hold dC out, S low and SB high
@@ -475,11 +484,20 @@ proc loads {x members} {
     }
 }
 
-# Buffer column: input inverter or output driver
+# Buffer column: an inverter whose strips alternate between its rail and its
+# output, for the input buffer and the output stages
 proc buffer {n p x in out outrow} {
     global row_y gap
     set pad [expr {$gap / 2.0}]
-    lassign [pair $n $p [expr {$x + $gap}] [list [list VSS [list $out $outrow]] [list VDD [list $out $outrow]]]] dn dp
+    set nets {}
+    foreach device [list $n $p] rail {VSS VDD} {
+        set strips {}
+        for {set i 0} {$i <= [gates $device]} {incr i} {
+            lappend strips [expr {$i % 2 ? [list $out $outrow] : $rail}]
+        }
+        lappend nets $strips
+    }
+    lassign [pair $n $p [expr {$x + $gap}] $nets] dn dp
     gatebar $dn GN [expr {$x + $pad}]
     gatebar $dp GN [expr {$x + $pad}]
     riser $in [expr {$x + $pad}] T
@@ -527,7 +545,8 @@ foreach {first second} $cells {
     incr p 2
 }
 set x [single dummy 0 $x $p]
-set x [buffer MON MOP $x LASTB OUT SB]
+set x [buffer MXN MXP $x LASTY OUTB T]
+set x [buffer MON MOP $x OUTB OUT SB]
 set right [expr {$x + $gap}]
 
 # ---------------------------------------------------------------- rails and taps
@@ -544,6 +563,23 @@ rect nsc  0.3 [expr {$v0 + 0.215}] [expr {$right - 0.3}] [expr {$v1 - 0.215}]
 rect li   0.1 $v0 [expr {$right - 0.1}] $v1
 rect mcon 0.3 [expr {$v0 + 0.215}] [expr {$right - 0.3}] [expr {$v1 - 0.215}]
 rect m1   0.0 $v0 $right $v1
+
+# ---------------------------------------------------------------- bias rail shields
+# Each bias rail runs the length of the row beside SB or T, which sit at VDD
+# or VSS with the code. Without a line between them a supply edge reached VBNF
+# through about 22 fF in a code-0 lane and not in a code-15 lane. VBNF is
+# shielded by VSS and VBPF by VDD, the rails they are decoupled to, each line
+# tied to its rail at both ends of the row.
+foreach {net row} {VSS GUARDN VDD GUARDP} {
+    foreach x [list 0.3 [expr {$right - 0.3}]] {
+        hook $net $row $x
+        if {$net eq "VSS"} {
+            m1 VSS [expr {$x - 0.115}] [lindex $railN 1] [expr {$x + 0.115}] $row_y($row)
+        } else {
+            m1 VDD [expr {$x - 0.115}] $row_y($row) [expr {$x + 0.115}] [lindex $railP 0]
+        }
+    }
+}
 
 # ---------------------------------------------------------------- tracks
 foreach net {VBNF VBPF} {reach $net 0.3; reach $net [expr {$right - 0.3}]}

@@ -87,7 +87,7 @@ N 400 330 460 330 {lab=S[15:1]}
 C {devices/lab_pin.sym} 460 330 0 1 {name=l35 lab=S[15:1]}
 C {devices/lab_pin.sym} 300 330 0 1 {name=l36 lab=SB[15:1]}
 
-T {lead-out cell and output driver} 640 -300 0 0 0.3 0.3 {}
+T {lead-out cell and output stages} 640 -300 0 0 0.3 0.3 {}
 T {The lead-out cell gives stage 15 the same node load as every other stage.} 640 -270 0 0 0.16 0.16 {}
 C {xschem/dcell.sym} 760 -30 0 0 {name=xlast}
 C {devices/lab_pin.sym} 680 -110 0 0 {name=l37 lab=N[15]}
@@ -98,19 +98,41 @@ C {devices/lab_pin.sym} 680 10 0 0 {name=l41 lab=VBPF}
 C {devices/lab_pin.sym} 840 -110 0 1 {name=l42 lab=LASTY}
 C {devices/lab_pin.sym} 840 30 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 840 50 0 1 {name=l44 lab=VSS}
-N 840 -70 900 -70 {lab=LASTB}
-N 900 -70 960 -70 {lab=LASTB}
+N 840 -70 870 -70 {lab=LASTB}
+N 870 -70 900 -70 {lab=LASTB}
 C {devices/lab_pin.sym} 900 -70 0 1 {name=l50 lab=LASTB}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -120 0 0 {name=MOP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {drives the receiver flip-flop} 1040 -140 0 0 0.16 0.16 {}
-C {devices/lab_pin.sym} 1000 -150 0 1 {name=l45 lab=VDD}
-C {devices/lab_pin.sym} 1000 -120 0 1 {name=l46 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -20 0 0 {name=MON L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 10 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 1000 -20 0 1 {name=l48 lab=VSS}
-N 960 -120 960 -70 {lab=LASTB}
-N 960 -70 960 -20 {lab=LASTB}
-N 1000 -90 1000 -70 {lab=OUT}
-N 1000 -70 1000 -50 {lab=OUT}
-N 1000 -70 1080 -70 {lab=OUT}
-C {devices/lab_pin.sym} 1080 -70 0 1 {name=l49 lab=OUT}
+C {devices/capa.sym} 870 -40 0 0 {name=CLAST m=1 value=1f lvs_ignore=true}
+T {tap wire} 890 -30 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 870 -10 0 0 {name=l51 lab=VSS}
+
+T {Low Vt, so that a supply edge moves the output edge little:
+the code-0 and code-15 edges leave the lane 150 ps apart, and
+a supply edge between them counts in full.} 940 -220 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -120 0 0 {name=MXP L=0.35 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -150 0 1 {name=l52 lab=VDD}
+C {devices/lab_pin.sym} 1000 -120 0 1 {name=l53 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -20 0 0 {name=MXN L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1000 10 0 1 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 1000 -20 0 1 {name=l55 lab=VSS}
+N 960 -120 960 -70 {lab=LASTY}
+N 960 -70 960 -20 {lab=LASTY}
+N 920 -70 960 -70 {lab=LASTY}
+C {devices/lab_pin.sym} 920 -70 0 0 {name=l56 lab=LASTY}
+N 1000 -90 1000 -70 {lab=OUTB}
+N 1000 -70 1000 -50 {lab=OUTB}
+N 1000 -70 1160 -70 {lab=OUTB}
+C {devices/lab_pin.sym} 1080 -70 0 1 {name=l57 lab=OUTB}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -120 0 0 {name=MOP L=0.35 W=7 nf=2 mult=1 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {drives the receiver flip-flop} 1240 -140 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 1200 -150 0 1 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 1200 -120 0 1 {name=l46 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -20 0 0 {name=MON L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1200 10 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 1200 -20 0 1 {name=l48 lab=VSS}
+N 1160 -120 1160 -70 {lab=OUTB}
+N 1160 -70 1160 -20 {lab=OUTB}
+N 1200 -90 1200 -70 {lab=OUT}
+N 1200 -70 1200 -50 {lab=OUT}
+N 1200 -70 1280 -70 {lab=OUT}
+C {devices/lab_pin.sym} 1280 -70 0 1 {name=l49 lab=OUT}

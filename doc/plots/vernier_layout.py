@@ -26,6 +26,6 @@ view.load_layer_props(lyp)
 view.max_hier()
 
 # left end, in um
-view.zoom_box(db.DBox(-0.5, -0.5, 78.0, 20.2))
-view.save_image(png, 1600, 422)
+view.zoom_box(db.DBox(-0.5, -0.5, 78.0, 21.4))
+view.save_image(png, 1600, 447)
 print(f"wrote {png}")

@@ -227,3 +227,37 @@ def code_change_bench(path, cycles=38, latency=4.2e-9, glitch=(), drop=(), inver
     }
     time, vectors = sample(signals, np.array([]), stop)
     return write_raw(path, time, vectors)
+
+
+# ---------------------------------------------------------------- held-bias bench
+
+HELD_PERIOD  = 5.4e-9
+HELD_FLAT    = (150e-9, 200e-9)
+HELD_RIPPLE  = (200e-9, 400e-9)
+HELD_LATENCY = 6.2e-9
+
+
+def held_bench(path, rise_delay, fall_delay, rise_shifts=(), fall_shifts=(), drop=()):
+    """Write two lanes fed by one data clock unrelated to the reference.
+
+    The code-0 lane follows each data edge by a fixed latency and the IP lane
+    follows it by the given relative delay. Each (time, seconds) of the shifts
+    moves the IP edge of that direction nearest the time, and drop removes the
+    rising IP edge nearest each time.
+    """
+    stop = HELD_RIPPLE[1] + 10e-9
+    data_rise, data_fall = clock(stop - HELD_LATENCY, first=3.3e-9, period=HELD_PERIOD)
+    ref_rise, ref_fall = data_rise + HELD_LATENCY, data_fall + HELD_LATENCY
+    ip_rise, ip_fall = ref_rise + rise_delay, ref_fall + fall_delay
+    for edges, shifts in ((ip_rise, rise_shifts), (ip_fall, fall_shifts)):
+        for at, shift in shifts:
+            edges[np.argmin(np.abs(edges - at))] += shift
+    for at in drop:
+        ip_rise = ip_rise[np.abs(ip_rise - at) > HELD_PERIOD / 4]
+    signals = {
+        "v(dout_ip)": logic(ip_rise, ip_fall),
+        "v(dout_ref)": logic(ref_rise, ref_fall),
+        "v(vdd_ip)": (np.array([0.0]), np.array([VDD])),
+    }
+    time, vectors = sample(signals, np.array([]), stop)
+    return write_raw(path, time, vectors)

@@ -1,4 +1,4 @@
-// Copied from the model bench's run folder at fast_hot, clean-clone CI run of commit 1275a7e (schematic netlists).
+// Copied from the model bench's run folder at fast_hot, clean-clone CI run of commit db5d033 (schematic netlists).
 // deskew_params.svh: model parameters at one corner
 // Written by benches/model.py from the block benches of this run.
 vdd = 1.9800;
@@ -31,6 +31,6 @@ pump.c2 = 5.193900e-13;
 pump.r = 4.080950e+03;
 filter.tau = 13539.475;
 lane.t0 = -2.9927;
-lane.gain_rise = 0.01877948;
-lane.gain_fall = 0.01876239;
-lane.latency = 8.540827;
+lane.gain_rise = 0.01891715;
+lane.gain_fall = 0.01889350;
+lane.latency = 8.685205;

@@ -1,4 +1,4 @@
-// Copied from the model bench's run folder at slow_cold, clean-clone CI run of commit 1275a7e (schematic netlists).
+// Copied from the model bench's run folder at slow_cold, clean-clone CI run of commit db5d033 (schematic netlists).
 // deskew_params.svh: model parameters at one corner
 // Written by benches/model.py from the block benches of this run.
 vdd = 1.6200;
@@ -27,8 +27,8 @@ pump.levels = 5;
 pump.c1 = 2.938500e-12;
 pump.c2 = 5.195220e-13;
 pump.r = 6.222670e+03;
-filter.tau = 15474.520;
-lane.t0 = 141.7494;
-lane.gain_rise = 0.02498406;
-lane.gain_fall = 0.02525534;
-lane.latency = 8.861522;
+filter.tau = 15474.515;
+lane.t0 = 174.7513;
+lane.gain_rise = 0.02727283;
+lane.gain_fall = 0.02759616;
+lane.latency = 8.880277;

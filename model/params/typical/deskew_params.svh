@@ -1,4 +1,4 @@
-// Copied from the model bench's run folder at typical, clean-clone CI run of commit 1275a7e (schematic netlists).
+// Copied from the model bench's run folder at typical, clean-clone CI run of commit db5d033 (schematic netlists).
 // deskew_params.svh: model parameters at one corner
 // Written by benches/model.py from the block benches of this run.
 vdd = 1.8000;
@@ -30,6 +30,6 @@ pump.c2 = 5.633110e-13;
 pump.r = 4.772550e+03;
 filter.tau = 14878.005;
 lane.t0 = 97.9313;
-lane.gain_rise = 0.02308839;
-lane.gain_fall = 0.02327620;
-lane.latency = 8.654355;
+lane.gain_rise = 0.02316384;
+lane.gain_fall = 0.02342712;
+lane.latency = 8.769059;

@@ -17,52 +17,64 @@ the step.
                  +--REFB-------------|---------------------------|-------------+---------+                          v
                                      |                           +--> DSM (WORD) --> kit flip-flop --> SEL   bias generator
  EN ----------------------------------------------------> PFD: synchroniser, preset, harmonic block               | VBN, VBP
- CODE --> THERMO --T[15:1]--+        VBN,VBP --> LANEBIAS --VBNF,VBPF--+                                    (to other lanes)
+ CODE --> THERMO --T[15:1]--+        VBN,VBP --> LANEBIAS --VBNF,VBPF--+                                    (locked bias)
                             v                                          v
  DIN -----------------> VERNIER: 15 x (starved cell, dC switched by T[k]) --------------------------------------> DOUT
 ```
 
 The datasheet is doc/datasheet.rst, the design review doc/design_review.rst, the crossed-corner runs
-doc/crossed_corners.rst, and the notes on each design failure met while building are in doc/failures/.
+doc/crossed_corners.rst, the runs of the drawn lanes outside CI doc/drawn_corners.rst, and the notes on each design
+failure met while building are in doc/failures/.
 
 ## Results
 
-The rows of the specification below come from one clean-clone run of `.ci/run` on commit 1275a7e ("CI checks
-for vvp, OpenROAD, Magic and Netgen and the stock flow's folder", WORD = 80), beside a copy of the shared folder,
-with an empty HOME on the 8-core machine. The whole-circuit rows ran on the schematic netlists, with the lanes'
-vernier from its schematic. The vernier_step row ran on the extracted layout of the vernier core, and the agreement
-and inl rows on the real-number model against schematic transistors, in the same run. The datasheet,
-doc/datasheet.rst, gives every figure of the run with its source.
+The rows of the specification below come from one clean-clone run of `.ci/run` on commit db5d033 ("Drawn-lane
+figures from make drawn, pending rows and review rows", WORD = 128), beside a copy of the shared folder, with an
+empty HOME on the 8-core machine. Later commits change documents, plots, the model's parameter files copied from the
+run, the heap setting of the sign-off runs (below) and the supply row of the drawn lanes outside CI. The
+whole-circuit rows ran on the schematic netlists, the lanes' vernier included, with DIN driven by the reference
+clock. The vernier_step row ran on the extracted layout of the vernier core, with 185 MHz data unrelated to the
+reference, and the agreement and inl rows on the real-number model against schematic transistors, in the same run.
+The datasheet, doc/datasheet.rst, gives every figure of the run with its source.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typical | mean step at typical (ps) | 9.5 to 10.5, typical only | 10.360 |  |  | met |
-| function_corners | period ratio from the tap spacing | 0.98 to 1.02 | 0.9997 | 1.0075 | 0.9916 | met |
-| lock | lock time from EN (ns) | at most 500 | 207.0 | 184.5 | 151.9 | met |
-| step | mean step, worse edge (ps) | 9.5 to 10.5 | 10.360 | 10.166 | 10.211 | met |
-| supply | shift under the 50 mV square wave (ps) | at most 6 | 2.56 | 2.06 | 3.21 | met |
-| dither | full-code peak to peak after lock (ps) | at most 2 | 0.60 | 0.61 | 0.82 | met |
-| power | IP supply, locked (mW) | at most 3, typical only | 2.724 |  |  | met |
-| stability | overshoot of the full-code delay (%) | at most 10 | 5.45 | 4.46 | 3.34 | met |
-| startup | period ratio from an empty filter, EN high | 0.98 to 1.02 | 0.9943 | 1.0013 | 0.9868 | met |
-| linearity | largest DNL, 8 fixed-seed samples (LSB) | at most 0.5 | 0.057 to 0.089, all monotonic |  |  | met |
-| agreement | model against transistors, locked step (ps) | at most 1 | 0.141 | 0.032 | 0.096 | met |
+| function_typical | mean step at typical (ps) | 9.5 to 10.5, typical only | 10.128 |  |  | met |
+| function_corners | period ratio from the tap spacing | 0.98 to 1.02 | 1.0007 | 1.0083 | 0.9918 | met |
+| lock | lock time from EN (ns) | at most 500 | 209.4 | 239.5 | 164.4 | met |
+| step | mean step, worse edge (ps) | 9.5 to 10.5 | 10.128 | 9.742 | 10.019 | met |
+| supply | shift under the 50 mV square wave (ps) | at most 6 | 2.89 | 1.86 | 3.18 | met on schematic lanes with DIN from the reference; missed on the drawn lanes (below) |
+| dither | full-code peak to peak after lock (ps) | at most 2 | 0.48 | 0.71 | 0.13 | met |
+| power | IP supply, locked (mW) | at most 3, typical only | 2.765 |  |  | met on schematic lanes; the modulator's logic is not included; not shown on the drawn lanes (below) |
+| stability | overshoot of the full-code delay (%) | at most 10 | 6.21 | 5.19 | 3.65 | met |
+| startup | period ratio from an empty filter, EN high | 0.98 to 1.02 | 1.0094 | 1.0044 | 0.9865 | met |
+| linearity | largest DNL, 8 fixed-seed samples (LSB) | at most 0.5 | 0.106 to 0.183, all monotonic |  |  | met |
+| agreement | model against transistors, locked step (ps) | at most 1 | 0.143 | 0.170 | 0.259 | met |
 | logic_bench | modulator testbench and reset test, failures | 0 | 0 |  |  | met |
 | logic_setup | worst setup slack, slow and fast Liberty (ns) | at least 0 | 0.067 |  |  | met |
 | logic_hold | worst hold slack, slow and fast Liberty (ns) | at least 0 | 0.058 |  |  | met |
 | logic_route | routing violations | 0 | 0 |  |  | met |
-| inl (stretch) | INL over all codes, model with mismatch (LSB) | 0.5 | 0.332 |  |  | met |
-| jitter (stretch) | line jitter at code 15, estimate from .noise (fs) | none | 1727 | 1602 | 1749 | printed |
-| vernier_step | step of the extracted vernier at the locked stage delay (ps) | 9.5 to 10.5 | 9.794 | 9.641 | 9.708 | met |
+| inl (stretch) | INL over all codes, model with mismatch (LSB) | 0.5 | 0.467 |  |  | met |
+| jitter (stretch) | line jitter at code 15, estimate from .noise (fs) | none | 1674 | 1545 | 1703 | printed |
+| vernier_step | step of the extracted vernier at the locked stage delay (ps) | 9.5 to 10.5 | 10.217 | 9.587 | 10.065 | met |
+
+The drawn lanes run outside CI with `make drawn` (doc/drawn_corners.rst, run of commit 30cb40d, word 128, extracted
+vernier, data from a kit buffer unrelated to the reference). There the step holds at the three corners and at three
+crossings of the supply and temperature ranges that bound it, 9.585 to 10.495 ps on a held bias and 9.603 to 10.421
+ps in closed loop; at the low corners it reads 9.675 to 9.928 ps in closed loop with 62.5 MHz data and with 200 MHz
+data at a fixed phase to the reference (runs of commit 65700e1). The supply row is missed: with the ripple started
+at four phases 135 ps apart (runs of commit f4f6a8f), the largest shift is 7.99, 10.61 and 6.13 ps at typical,
+slow_cold and fast_hot against 6 ps, after three recorded attempts (failure note "Supply edge at the lane's exit");
+word 80 reads 8.33, 11.00 and 6.33 ps with the same four starts, so word 128 holds the step at the cold, high-supply
+corners without raising the supply shift (failure note "Word 128 and the drawn lanes' supply shift"). The power in
+closed loop at typical is 2.887 mW without the modulator's logic, whose RTL draws no current in co-simulation, so
+the power row is not shown to hold on the drawn macro. Both stand on signoff/pending.
 
 Both configurations end SIGNOFF PASS: signoff/deskew.toml with every row met and its three planted faults caught,
-and signoff/vernier.toml with zero DRC errors in Magic's full rules and KLayout's deck, LVS matched on 234 devices
-and 21 ports, 863 fF of extracted wiring and 7,084 um2, and its layout fault caught by LVS. The pump's DN source
-drawn at half its units is caught by the startup row and moves the model's step from 10.2 to 8.6 ps at typical; the
-pump's start switch wired to VCTRL is caught by the startup row; the one-stage reset synchroniser in the modulator
-by its testbench. The extracted vernier step reads about 5.5 % below the schematic lanes, because the VCDL's
-schematic cells carry 2 fF of estimated wiring against the 13 fF drawn, which stands on the pending list with the
-project's other own figures not met.
+and signoff/vernier.toml with zero DRC errors in Magic's full rules and KLayout's deck, LVS matched on 236 devices
+and 21 ports, 968.3 fF of extracted wiring and 7,565.3 um2, and its layout fault caught by LVS. The pump's DN
+source drawn at half its units is caught by the startup row; the pump's start switch wired to VCTRL is caught by
+the startup row; the one-stage reset synchroniser in the modulator by its testbench.
 
 The model bench runs six block benches at the corner, locks the model from EN in Icarus, and runs the whole circuit
 for 150 ns from the VCTRL that the VCDL curve gives, reading the transistors' step from 120 to 150 ns at the loose
@@ -71,13 +83,21 @@ bench, and code_change, cpbuf_stability, dsm_cosim, pfd_start and thermo_block r
 (`signoff sim signoff/deskew.toml BENCH --corner C`) and at the crossed corners with `make crossed`
 (doc/crossed_corners.rst).
 
-The clean-clone run took 28.7 minutes of wall time (1,723 s) and 150.0 CPU minutes, summed from the 33 run and
-command logs by `make cputime`: lock 51.1, linearity 36.5, model 24.3, startup 8.5, startup faults 14.2,
-vernier_step 10.2, inl 3.1, dsm_flow 1.0, jitter 1.1 and dsm_bench under 0.1. The vernier's DRC, LVS and
-extraction took about 10 s more. A 2-core machine needs about 75 minutes for the simulations. A second clean-clone
-run, on commit 1488902 after the measurement and bench code was refactored with its figures unchanged, also exited 0
-with both configurations SIGNOFF PASS and the same agreement and INL figures, in 29.6 minutes of wall time (1,776 s)
-and 157.0 CPU minutes over 33 logs.
+A clean-clone run of `.ci/run` on commit f4f6a8f ("Sign-off runs put ngspice's heap on transparent huge pages"),
+which changes no circuit or bench, gave every figure of the table again to the printed digit, with 250 tests passed
+and both configurations SIGNOFF PASS. It exited 1 on the CPU gate alone: 260.0 CPU minutes in 46.1 minutes of wall
+time (2,767 s), summed from the 33 run and command logs by `make cputime` against the 180 that .ci/run allows: lock
+91.4, linearity 69.1, model 46.8, startup faults 19.2, startup 14.5, vernier_step 10.1, inl 4.7, jitter 2.1,
+dsm_flow 2.0 and dsm_bench under 0.1. A clean-clone run of commit 65700e1, which changes only the drawn-lane supply
+row outside CI and documents, gave the same figures, 250 tests passed and both configurations SIGNOFF PASS, and
+summed 222.8 CPU minutes in 41.5 minutes of wall time (2,493 s): lock 79.1, linearity 55.7, model 38.8, startup
+faults 19.1, startup 12.6, vernier_step 9.4, inl 4.5, jitter 1.8 and dsm_flow 1.7. The run of db5d033 above summed
+355.8 CPU minutes in 65.5 minutes, an earlier one of the same commit 262.4 in 48 minutes, and CI's machine 366.9 and
+330.0. The clean-clone runs before the last landing, a day earlier on another machine of the same kind, summed 150.0
+and 157.0 with the same benches but a longer vernier_step. The machine is the cause: the startup bench at typical
+read 5.24 CPU minutes here alone on a quiet machine, against about 2.4 to 2.8 a run in those landed runs, and 6.9
+with eight copies at once (failure note "CPU sum over its limit on a loaded machine", with the attempts to cut the
+work). The CPU sum stands on signoff/pending as ci-cpu.
 
 The plots are doc/plots/lock_typical.png (the lock at typical) and doc/plots/linearity_typical.png (step and DNL of
 every code in the 8 samples), both from the run above, and doc/plots/vernier_layout.png (the left end of the drawn
@@ -92,7 +112,9 @@ Two commands need no other set-up on a machine with the tools below:
 | Main job: the whole-circuit lock bench at typical, with its plot in doc/plots/lock_typical.png | `make lock` |
 | Tests of the measurement package | `make test` |
 
-Other targets: `make all` builds the xschem netlists, the modulator's Icarus model and the layout; `make signoff`
+Other targets: `make all` builds the xschem netlists, the modulator's Icarus model, the layout and the vernier's
+extraction with its parallel devices merged (`make pex`); `make drawn` runs the drawn lanes outside CI
+(benches/drawn.toml, doc/drawn_corners.rst); `make signoff`
 runs the sign-off of the whole circuit; `make model` runs the model bench at typical; `make plots` redraws the step
 and DNL plot from the last sign-off run; `make cputime` sums the CPU minutes of the last sign-off runs; `make trim`
 searches the modulator word at typical and rewrites benches/word.inc; `make crossed` runs the block benches at the

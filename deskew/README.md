@@ -6,7 +6,7 @@ The deskew package reads the ngspice raw files written by the whole-circuit benc
 
 Edges are the crossings of half the nominal supply, linearly interpolated between samples. The nominal supply is the first sample of vdd_ip unless `--vnom` is given. Rising and falling edges are measured apart in every figure, because an average of the two can hide errors of opposite sign. Each figure is printed for both directions with the suffixes `_rise` and `_fall`, and the worse of the two is printed under the plain name.
 
-Each IP lane edge is paired with the one reference lane edge of the same direction that lies within a quarter of the reference period (1.25 ns at 5 ns). A relative delay of either sign is therefore accepted up to half the 2.5 ns spacing of the data edges. A window of edges is measured only when every edge in it, and within that reach before it, has exactly one partner and the IP edges stay one period apart within a quarter period. A lost, extra or ambiguous edge therefore removes the figures that use its window and leaves the others.
+Each IP lane edge is paired with the one reference lane edge of the same direction that lies within a quarter of the data period, which is the reference period (1.25 ns at 5 ns) unless the bench names a data clock of its own. A relative delay of either sign is therefore accepted up to half the 2.5 ns spacing of the data edges. A window of edges is measured only when every edge in it, and within that reach before it, has exactly one partner and the IP edges stay one period apart within a quarter period. A lost, extra or ambiguous edge therefore removes the figures that use its window and leaves the others.
 
 The linearity measurement also accepts a reference several nanoseconds ahead of the lane, such as the lane's own input. Its reference edges are first moved by the lane's typical latency, the mean phase of the IP edges after the reference edges taken on a circle so that a latency near a whole period does not split, and then paired as above. The latency's whole periods are unknown and drop out of every step.
 
@@ -32,7 +32,8 @@ Each command is run from the project root as `python3 -m deskew.NAME RAW [option
 
 | Command | Options | Vectors read |
 |---|---|---|
-| deskew.lock | `--word` or `--word-file` (one required), `--code` (15), `--en-ns` (20), `--locked-ns` (360 440), `--psr-ns` (440 520), `--period-ns` (5), `--target-step-ps` (10) | all |
+| deskew.lock | `--word` or `--word-file` (one required), `--code` (15), `--en-ns` (20), `--locked-ns` (360 440), `--psr-ns` (440 520), `--period-ns` (5), `--data-mhz` (DIN is the reference), `--target-step-ps` (10) | all |
+| deskew.held | `--data-period-ns`, `--flat-ns`, `--ripple-ns` (all required), `--code` (15), `--target-step-ps` (10) | dout_ip, dout_ref, vdd_ip |
 | deskew.startup | `--word` or `--word-file` (one required), `--locked-ns` (600 700), `--period-ns` (5) | tap9, tap10, vdd_ip |
 | deskew.plot | `--word` or `--word-file`, `-o PNG` (required), `--locked-ns` (360 440), `--period-ns` (5) | dout_ip, dout_ref, vctrl, vdd_ip |
 | deskew.linearity | `--start-ns`, `--hold-ns`, `--settle-ns` (all required), `--codes` (16), `--period-ns` (5) | dout_ip, dout_ref, vdd_ip |
@@ -40,8 +41,11 @@ Each command is run from the project root as `python3 -m deskew.NAME RAW [option
 | deskew.model | `--word` or `--word-file` (one required), `--locked-ns` (120 150), `--period-ns` (5) | dout_ip, dout_ref, tap9, tap10, vdd_ip |
 | deskew.plot_linearity | the linearity raw files, `-o PNG` (required), `--start-ns` (30), `--hold-ns` (12), `--settle-ns` (6), `--run` | dout_ip, dout_ref, vdd_ip |
 | deskew.cputime | `here`, or `sum FOLDER...` with `--limit MINUTES` | run.log and command.log files |
+| deskew.netlist | SOURCE TARGET | an extracted SPICE netlist |
 
 deskew.model reads the short whole-circuit run of the model bench and prints the step of each data-edge direction, its drift over the window and the period ratio. The model bench (benches/model.py) and the INL bench (benches/inl.py) use deskew.bench to write their decks with the sign-off header and netlist, deskew.model for the model's edge file, and deskew.inl for the stage steps of the mismatched lanes and the INL of the model's samples.
+
+deskew.held reads the vernier_step bench, two drawn lanes on the bias of the locked stage delay with data unrelated to the reference: step_ps over the flat window and supply_ps, the largest deviation of any edge in the ripple window from its direction's flat-window mean. deskew.netlist merges the parallel devices of the vernier's extraction, the netlist that the drawn benches simulate: devices on the same four nets with one model, W and L become one device with m copies and the mean junction areas, and devices with all four terminals on one net are left out.
 
 The lock bench's defaults follow its timeline: EN at 20 ns, the locked window from 360 to 440 ns and the square wave on both supplies from 440 to 520 ns.
 
@@ -72,7 +76,7 @@ The figures are defined below. The relative delay is the IP edge time less the p
 
 The period ratio is read on rising edges only, because the phase detector compares rising edges. A harmonic lock also aligns the feedback edge with the reference, and it reads about 2 here. The overshoot stops at the locked window, so that the window's dither is not read as overshoot.
 
-VCTRL is sampled once a period, at the reference lane's rising edges in the locked window. Each period-2 term is (v_k - 2 v_k+1 + v_k+2)/4 with alternating sign, so an alternation of +-A reads A while a ramp or a smooth settling reads nothing, and vctrl_p2_mv is the magnitude of their mean. The modulator's own pattern also has a period-2 part at most words, so this figure is compared between runs of one word rather than held to zero. The linearity sweep applies code k from the start time plus k hold times, and D_k is taken from the IP edges that fall after the settling time and before the next code. The DNL of step k is (D_k - D_k-1)/LSB - 1.
+VCTRL is sampled once a period, at the rising edges of tap 10 in the locked window. Each period-2 term is (v_k - 2 v_k+1 + v_k+2)/4 with alternating sign, so an alternation of +-A reads A while a ramp or a smooth settling reads nothing, and vctrl_p2_mv is the magnitude of their mean. The modulator's own pattern also has a period-2 part at most words, so this figure is compared between runs of one word rather than held to zero. The linearity sweep applies code k from the start time plus k hold times, and D_k is taken from the IP edges that fall after the settling time and before the next code. The DNL of step k is (D_k - D_k-1)/LSB - 1.
 
 ## 5 Missing Figures and Errors
 

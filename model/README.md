@@ -46,7 +46,7 @@ clean-clone CI run that the README names; they are generated files, and benches/
 model by hand at a corner:
 
     iverilog -g2012 -I model/params/typical -s lock_tb -o model.vvp rtl/dsm.sv model/*_model.sv model/lock_tb.sv
-    vvp -n model.vvp +word=80 +stop_ps=600000 +edges=model_edges.csv
+    vvp -n model.vvp +word=128 +stop_ps=600000 +edges=model_edges.csv
 
 The edge file lists every lane edge and, once a period, the loop's state; deskew.model reads it.
 
