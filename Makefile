@@ -13,6 +13,11 @@ RUN       ?= last signoff run of $(CONFIG), schematic netlists
 # 5.17 against 5.86 CPU minutes side by side, with the same iterations and figures.
 export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
+# At most four simulations at once, as in .ci/run: each run reads more CPU time
+# the more run beside it (95.3 against 131.6 CPU minutes for the sign-off with
+# four and with eight at once on an 8-core machine).
+JOBS      ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
@@ -147,7 +152,7 @@ drawn: all
 
 # ---------------------------------------------------------------- sign-off
 signoff: all
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 # CPU minutes of the last signoff run of every configuration in signoff/.
 RUNS := $(addprefix build/signoff/,$(basename $(notdir $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml)))))
