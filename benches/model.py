@@ -7,7 +7,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +24,6 @@ ENABLE     = 20e-9
 MODEL_STOP = 600e-9
 MODEL_LOCK = (500e-9, 580e-9)
 RUN_LOCK   = (120e-9, 150e-9)
-AT_ONCE    = 3
 
 MAY_FAIL = {"vcdl_block": ("first", "second", "firstf", "secondf")}
 BLOCKS = ("vcdl_block", "tapmux_block", "pfd_block", "cp_block", "lanebias_block", "vernier_block")
@@ -160,19 +158,15 @@ def main():
             text = deck(ROOT / "benches" / f"{name}.sp", header, netlist, params)
             return simulate(name, text, folder / name, MAY_FAIL.get(name, ()))
 
-        # The vernier bench starts its search where the VCDL curve puts the lock.
-        def vernier_after_line():
-            logs["vcdl_block"] = run_block("vcdl_block")
-            guess = control_for(vcdl_curve(logs["vcdl_block"]), PERIOD / (9 + word / 256))
-            logs["vernier_block"] = run_block("vernier_block", [("v_guess", f"{guess:.4f}")])
-
-        logs = {}
-        with ThreadPoolExecutor(AT_ONCE) as pool:
-            jobs = [pool.submit(vernier_after_line)]
-            jobs += [pool.submit(lambda name=name: logs.__setitem__(name, run_block(name)))
-                     for name in BLOCKS if name not in ("vcdl_block", "vernier_block")]
-            for job in jobs:
-                job.result()
+        # One simulation at a time: the sign-off already runs up to four benches at
+        # once, and each run reads more CPU time the more run beside it. The
+        # vernier bench starts its search where the VCDL curve puts the lock.
+        logs = {"vcdl_block": run_block("vcdl_block")}
+        guess = control_for(vcdl_curve(logs["vcdl_block"]), PERIOD / (9 + word / 256))
+        logs["vernier_block"] = run_block("vernier_block", [("v_guess", f"{guess:.4f}")])
+        for name in BLOCKS:
+            if name not in logs:
+                logs[name] = run_block(name)
         lines, record = parameters(logs, word, vdd)
         for name, value in record.items():
             print(f"{name} = {value:.6g}")

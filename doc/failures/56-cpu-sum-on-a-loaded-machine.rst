@@ -6,19 +6,38 @@ A clean-clone run of the same commit on the 8-core machine summed 262.4 CPU minu
 one, about two hours later, 355.8 in 65.5 minutes. The clean-clone runs before the last landing, on commits 1275a7e
 and 1488902, summed 150.0 and 157.0 with the same benches but for vernier_step, which is shorter now.
 
-Cause: the machine, not the benches. Run side by side on the 8-core machine, the model bench of commit 9ead34d, the
-tree of the last landed run, read 18.1 CPU minutes at typical and that of db5d033 18.3, against about 8 in the runs
-before that landing. A CPU-bound Python loop of a fixed count read 7.39 s alone on a quiet machine, and 11.1 to 12.2
-s later the same day with one to four other processes of this project beside it; the machine's cores are shared, and
-the CPU time of a run grows with what else runs on them. The lock bench, the largest part, read 28.7 to 32.7 CPU
-minutes a corner in the first run here and 120.8 for the three corners in the second, against 51.1 before the
-landing.
+Cause, in two parts. The machines differ: the same work summed 150 to 157 CPU minutes on the machine of the
+landing and 223 to 367 on later ones; on the slower days a CPU-bound Python loop of a fixed count read 7.39 s alone
+and 11.1 to 12.2 s with one to four other processes of this project beside it. And the run loads its own machine: ``signoff run`` starts as many
+simulations at once as the machine has cores, and each run reads more CPU time the more run beside it, since they
+share the caches and the memory. Side by side on one quiet machine, the same day, two clean clones of commit
+42d6e6c read:
+
+==========================  =======================  =====================
+Part                        eight at once (default)  four at once (-j 4)
+==========================  =======================  =====================
+Sum of the 33 run logs      131.6 CPU minutes        95.3 CPU minutes
+Wall time of the sign-off   1,565 s                  1,633 s
+Lock bench, each corner     14.9 to 17.6             10.6 to 12.8
+Linearity, each sample      3.2 to 3.9               2.2 to 3.1
+Model bench, each corner    7.1 to 8.0               5.8 to 6.0
+==========================  =======================  =====================
+
+Both ended SIGNOFF PASS on both configurations; the run with eight at once gave every figure of the README's table
+to the printed digit, and the run with four gave the same INL and jitter figures (its other figures were not kept).
+
+Fix: .ci/run and ``make signoff`` pass ``-j`` with the machine's core count, at most four. The wall time stays
+about the same, because the longest runs, the lock bench at each corner, also run faster. The model bench, which
+had run three of its block benches at once inside its one slot, now runs them one after another, so that no more
+than four simulations run at once (its figures at typical unchanged to the printed digit; its gain was not
+measured apart).
 
 Attempts, each read on this machine:
 
-- signoff run with at most four simulations at once: the linearity samples read 9.6 CPU minutes against 7.6 with
-  eight at once, while the loop above read 11.2 s, so no gain could be told from the machine's load; the wall time
-  would have grown towards CI's 120 minutes. Not kept.
+- signoff run with at most four simulations at once, on a day when the machine was loaded from outside: the
+  linearity samples read 9.6 CPU minutes against 7.6 with eight at once, while the loop above read 11.2 s, so no
+  gain could be told from the machine's load. Not kept then; kept now, after the side-by-side runs above on a quiet
+  machine.
 - The lock bench at reltol 1e-3 instead of 3e-4: its part before the locked window read 14.7 against 17.4 CPU
   minutes, at another load. Not kept: the gain could not be told from the machine's load, and the run was stopped
   before its locked window, so its effect on the edge noise was not read.
@@ -52,8 +71,7 @@ A second look, later the same day on the same machine, its cores idle apart from
   figure of the db5d033 run again and summed 260.0 CPU minutes in 46.1 minutes of wall time, and that of commit
   65700e1 222.8 in 41.5 minutes.
 
-Open: the benches' lengths are set by the rows that bind at the three corners, and the limit stays at 180 CPU
-minutes. The same work summed 150 to 157 CPU minutes on the machine of the landing and 223 to 367 on the machines
-of this day, which exceeds the limit. Cutting a third of it would take a bench's step, tolerance or window below
-what its figure needs: the attempts above show the step and the tolerance moving figures, and the windows are set
-by the slowest lock and by what each row reads (no shorter window was run). The item stands on the pending list as ci-cpu.
+Earlier reading, before the fix above was found: the benches' lengths are set by the rows that bind at the three
+corners; the attempts above show the step and the tolerance moving figures, and no shorter window was run. The
+start-up bench's window cannot move earlier: in the run of eight at once above, its period ratio at slow_cold read
+1.32 from 220 to 280 ns, 1.046 from 240 to 300 ns and 1.0044 from 300 to 360 ns.
