@@ -390,9 +390,9 @@ the selector's own select path. A dfxtp_1 alone took 0.94 ns there before any cl
 In the run above signoff/deskew.toml and signoff/vernier.toml both end SIGNOFF PASS. The planted faults are caught:
 the pump's DN source at five units by the startup row, the pump start switch on VCTRL by the startup row, the
 one-stage reset synchroniser by the modulator's testbench, and the swapped select order in the vernier layout by
-LVS. The run itself exited 1 on CI's CPU gate alone: it summed 355.8 CPU minutes against 180, and a clean-clone
-run of commit f4f6a8f, which gave the same figures, 260.0 (README, failure note "CPU sum over its limit on a loaded
-machine"). The specification's rows missed on the drawn lanes (the supply row,
+LVS. That run exited 1 on CI's CPU gate alone, at 355.8 CPU minutes against 180. With at most four simulations at
+once, the clean-clone run of commit 2b85b5e gave the same figures, both SIGNOFF PASS, and summed 136.6 CPU minutes
+(README, failure note "CPU sum over its limit on a loaded machine"). The specification's rows missed on the drawn lanes (the supply row,
 and the power row not shown below its limit) and the project's own figures that are not met yet, such as the
 cell's t_0 against its 10 % budget, are listed with their best figures in signoff/pending, which CI prints. The
 failures met while building, with their causes and fixes, are in doc/failures/.

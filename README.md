@@ -83,21 +83,17 @@ bench, and code_change, cpbuf_stability, dsm_cosim, pfd_start and thermo_block r
 (`signoff sim signoff/deskew.toml BENCH --corner C`) and at the crossed corners with `make crossed`
 (doc/crossed_corners.rst).
 
-A clean-clone run of `.ci/run` on commit f4f6a8f ("Sign-off runs put ngspice's heap on transparent huge pages"),
-which changes no circuit or bench, gave every figure of the table again to the printed digit, with 250 tests passed
-and both configurations SIGNOFF PASS. It exited 1 on the CPU gate alone: 260.0 CPU minutes in 46.1 minutes of wall
-time (2,767 s), summed from the 33 run and command logs by `make cputime` against the 180 that .ci/run allows: lock
-91.4, linearity 69.1, model 46.8, startup faults 19.2, startup 14.5, vernier_step 10.1, inl 4.7, jitter 2.1,
-dsm_flow 2.0 and dsm_bench under 0.1. A clean-clone run of commit 65700e1, which changes only the drawn-lane supply
-row outside CI and documents, gave the same figures, 250 tests passed and both configurations SIGNOFF PASS, and
-summed 222.8 CPU minutes in 41.5 minutes of wall time (2,493 s): lock 79.1, linearity 55.7, model 38.8, startup
-faults 19.1, startup 12.6, vernier_step 9.4, inl 4.5, jitter 1.8 and dsm_flow 1.7. The run of db5d033 above summed
-355.8 CPU minutes in 65.5 minutes, an earlier one of the same commit 262.4 in 48 minutes, and CI's machine 366.9 and
-330.0. The clean-clone runs before the last landing, a day earlier on another machine of the same kind, summed 150.0
-and 157.0 with the same benches but a longer vernier_step. The machine is the cause: the startup bench at typical
-read 5.24 CPU minutes here alone on a quiet machine, against about 2.4 to 2.8 a run in those landed runs, and 6.9
-with eight copies at once (failure note "CPU sum over its limit on a loaded machine", with the attempts to cut the
-work). The CPU sum stands on signoff/pending as ci-cpu.
+A clean-clone run of `.ci/run` on commit 2b85b5e ("Sign-off runs at most four simulations at once"), which changes
+no circuit or bench, on the 8-core machine with an empty HOME, gave every figure of the table again to the printed
+digit, with 250 tests passed, both configurations SIGNOFF PASS and exit 0. It summed 136.6 CPU minutes from the 33
+run and command logs (`make cputime`) against the 180 that .ci/run allows, in 2,317 s (38.6 minutes) of wall time
+for the whole of .ci/run: lock 47.5, linearity 30.7, model 28.4, startup faults 10.0, startup 8.8, vernier_step
+5.7, inl 2.8, dsm_flow 1.5, jitter 1.2 and dsm_bench under 0.1. A CPU-bound Python loop of a fixed count read 8.21 s
+during that run, against 7.45 s on the same machine before the day's runs. .ci/run passes `-j` with the core count,
+at most four: the same tree as that run but for this setting, run side by side on the same machine the same day,
+summed 95.3 CPU minutes in 1,633 s of sign-off with four simulations at once and 131.6 in 1,565 s with eight, the
+default, under which earlier runs read 222.8 to 367 on slower days (failure note "CPU sum over its limit on a
+loaded machine").
 
 The plots are doc/plots/lock_typical.png (the lock at typical) and doc/plots/linearity_typical.png (step and DNL of
 every code in the 8 samples), both from the run above, and doc/plots/vernier_layout.png (the left end of the drawn
