@@ -391,7 +391,7 @@ In the run above signoff/deskew.toml and signoff/vernier.toml both end SIGNOFF P
 the pump's DN source at five units by the startup row, the pump start switch on VCTRL by the startup row, the
 one-stage reset synchroniser by the modulator's testbench, and the swapped select order in the vernier layout by
 LVS. That run exited 1 on CI's CPU gate alone, at 355.8 CPU minutes against 180. With at most four simulations at
-once, the clean-clone run of commit 2b85b5e gave the same figures, both SIGNOFF PASS, and summed 136.6 CPU minutes
+once, the clean-clone run of commit 939b23d gave the same figures, both SIGNOFF PASS, and summed 135.7 CPU minutes
 (README, failure note "CPU sum over its limit on a loaded machine"). The specification's rows missed on the drawn lanes (the supply row,
 and the power row not shown below its limit) and the project's own figures that are not met yet, such as the
 cell's t_0 against its 10 % budget, are listed with their best figures in signoff/pending, which CI prints. The

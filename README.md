@@ -31,8 +31,8 @@ failure met while building are in doc/failures/.
 The rows of the specification below come from one clean-clone run of `.ci/run` on commit db5d033 ("Drawn-lane
 figures from make drawn, pending rows and review rows", WORD = 128), beside a copy of the shared folder, with an
 empty HOME on the 8-core machine. Later commits change documents, plots, the model's parameter files copied from the
-run, the heap setting of the sign-off runs (below) and the supply row of the drawn lanes outside CI. The
-whole-circuit rows ran on the schematic netlists, the lanes' vernier included, with DIN driven by the reference
+run, the heap setting and the number of simulations at once of the sign-off runs and of the model bench (below),
+and the supply row of the drawn lanes outside CI. The whole-circuit rows ran on the schematic netlists, the lanes' vernier included, with DIN driven by the reference
 clock. The vernier_step row ran on the extracted layout of the vernier core, with 185 MHz data unrelated to the
 reference, and the agreement and inl rows on the real-number model against schematic transistors, in the same run.
 The datasheet, doc/datasheet.rst, gives every figure of the run with its source.
@@ -83,17 +83,18 @@ bench, and code_change, cpbuf_stability, dsm_cosim, pfd_start and thermo_block r
 (`signoff sim signoff/deskew.toml BENCH --corner C`) and at the crossed corners with `make crossed`
 (doc/crossed_corners.rst).
 
-A clean-clone run of `.ci/run` on commit 2b85b5e ("Sign-off runs at most four simulations at once"), which changes
-no circuit or bench, on the 8-core machine with an empty HOME, gave every figure of the table again to the printed
-digit, with 250 tests passed, both configurations SIGNOFF PASS and exit 0. It summed 136.6 CPU minutes from the 33
-run and command logs (`make cputime`) against the 180 that .ci/run allows, in 2,317 s (38.6 minutes) of wall time
-for the whole of .ci/run: lock 47.5, linearity 30.7, model 28.4, startup faults 10.0, startup 8.8, vernier_step
-5.7, inl 2.8, dsm_flow 1.5, jitter 1.2 and dsm_bench under 0.1. A CPU-bound Python loop of a fixed count read 8.21 s
-during that run, against 7.45 s on the same machine before the day's runs. .ci/run passes `-j` with the core count,
-at most four: the same tree as that run but for this setting, run side by side on the same machine the same day,
-summed 95.3 CPU minutes in 1,633 s of sign-off with four simulations at once and 131.6 in 1,565 s with eight, the
-default, under which earlier runs read 222.8 to 367 on slower days (failure note "CPU sum over its limit on a
-loaded machine").
+A clean-clone run of `.ci/run` on commit 939b23d ("README, datasheet and pending: the clean-clone run of 2b85b5e
+passes the CPU gate"), which changes no circuit, on the 8-core machine with an empty HOME, gave every figure of the
+table again to the printed digit, with 250 tests passed, both configurations SIGNOFF PASS and exit 0. It summed
+135.7 CPU minutes from the 33 run and command logs (`make cputime`) against the 180 that .ci/run allows, in 2,363 s
+(39.4 minutes) of wall time for the whole of .ci/run: lock 55.3, linearity 32.0, model 20.9, startup faults 10.3,
+startup 6.6, vernier_step 6.3, inl 2.2, jitter 1.1, dsm_flow 1.1 and dsm_bench under 0.1. The run of commit 2b85b5e
+before it, whose model bench still ran three block benches at once, summed 136.6 in 2,317 s (model 28.4), while a
+CPU-bound Python loop of a fixed count read 8.21 s against 7.45 s on the same machine before the day's runs.
+.ci/run passes `-j` with the core count, at most four: commit 42d6e6c, the tree of 2b85b5e but for this setting, run
+side by side on the same machine the same day, summed 95.3 CPU minutes in 1,633 s of sign-off with four simulations
+at once and 131.6 in 1,565 s with eight, the default, under which earlier runs read 222.8 to 367 on slower days
+(failure note "CPU sum over its limit on a loaded machine").
 
 The plots are doc/plots/lock_typical.png (the lock at typical) and doc/plots/linearity_typical.png (step and DNL of
 every code in the 8 samples), both from the run above, and doc/plots/vernier_layout.png (the left end of the drawn
