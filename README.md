@@ -32,8 +32,8 @@ The rows of the specification below come from one clean-clone run of `.ci/run` o
 figures from make drawn, pending rows and review rows", WORD = 128), beside a copy of the shared folder, with an
 empty HOME on the 8-core machine. Later commits change documents, plots, the model's parameter files copied from the
 run, the heap setting and the number of simulations at once of the sign-off runs and of the model bench (below),
-and the supply row of the drawn lanes outside CI. The whole-circuit rows ran on the schematic netlists, the lanes' vernier included, with DIN driven by the reference
-clock. The vernier_step row ran on the extracted layout of the vernier core, with 185 MHz data unrelated to the
+and the supply row of the drawn lanes outside CI. The whole-circuit rows ran on the schematic netlists, the
+lanes' vernier included, with DIN driven by the reference clock. The vernier_step row ran on the extracted layout of the vernier core, with 185 MHz data unrelated to the
 reference, and the agreement and inl rows on the real-number model against schematic transistors, in the same run.
 The datasheet, doc/datasheet.rst, gives every figure of the run with its source.
 
