@@ -171,6 +171,17 @@ def startup_bench(path, tap_delay, supply=VDD, stop=750e-9):
     return write_raw(path, time, vectors)
 
 
+def write_lanes(path, ip, ref, stop):
+    """Write the IP and code-0 lane outputs, each (rise, fall), on a steady supply."""
+    signals = {
+        "v(dout_ip)": logic(*ip),
+        "v(dout_ref)": logic(*ref),
+        "v(vdd_ip)": (np.array([0.0]), np.array([VDD])),
+    }
+    time, vectors = sample(signals, np.array([]), stop)
+    return write_raw(path, time, vectors)
+
+
 # ---------------------------------------------------------------- linearity bench
 
 def linearity_bench(path, rise_levels, fall_levels, start=100e-9, hold=20e-9, drop=(), latency=0.0):
@@ -191,13 +202,7 @@ def linearity_bench(path, rise_levels, fall_levels, start=100e-9, hold=20e-9, dr
         kept = np.abs(ref_rise - time) > PERIOD / 4
         ip_rise, ip_fall = ip_rise[kept], ip_fall[kept]
 
-    signals = {
-        "v(dout_ip)": logic(ip_rise, ip_fall),
-        "v(dout_ref)": logic(ref_rise, ref_fall),
-        "v(vdd_ip)": (np.array([0.0]), np.array([VDD])),
-    }
-    time, vectors = sample(signals, np.array([]), stop)
-    return write_raw(path, time, vectors)
+    return write_lanes(path, (ip_rise, ip_fall), (ref_rise, ref_fall), stop)
 
 
 # ---------------------------------------------------------------- code change bench
@@ -254,10 +259,4 @@ def held_bench(path, rise_delay, fall_delay, rise_shifts=(), fall_shifts=(), dro
             edges[np.argmin(np.abs(edges - at))] += shift
     for at in drop:
         ip_rise = ip_rise[np.abs(ip_rise - at) > HELD_PERIOD / 4]
-    signals = {
-        "v(dout_ip)": logic(ip_rise, ip_fall),
-        "v(dout_ref)": logic(ref_rise, ref_fall),
-        "v(vdd_ip)": (np.array([0.0]), np.array([VDD])),
-    }
-    time, vectors = sample(signals, np.array([]), stop)
-    return write_raw(path, time, vectors)
+    return write_lanes(path, (ip_rise, ip_fall), (ref_rise, ref_fall), stop)
